@@ -1,0 +1,26 @@
+#include "cells/cells.hpp"
+
+namespace tarsize::cells {
+
+const std::map<std::string, Generator> &generators() {
+    static const std::map<std::string, Generator> table = {
+        {"tsz_hskeep_1", build_hskeep},
+        {"tsz_pcdrv_4", build_pcdrv},
+    };
+    return table;
+}
+
+std::vector<geom::LefPin> lef_pins(const circuit::Circuit &c) {
+    std::vector<geom::LefPin> pins;
+    for (const circuit::Port &p : c.ports) {
+        switch (p.direction) {
+        case circuit::Direction::Input: pins.push_back({p.name, "INPUT", "SIGNAL"}); break;
+        case circuit::Direction::Output: pins.push_back({p.name, "OUTPUT", "SIGNAL"}); break;
+        case circuit::Direction::Power: pins.push_back({p.name, "INOUT", "POWER"}); break;
+        case circuit::Direction::Ground: pins.push_back({p.name, "INOUT", "GROUND"}); break;
+        }
+    }
+    return pins;
+}
+
+}  // namespace tarsize::cells
