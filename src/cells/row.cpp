@@ -219,19 +219,19 @@ geom::Cell RowBuilder::finish(const std::vector<std::string> &pin_nets) {
     cell_.add("NWell.drawing", {-row_.nwell_overhang, row_.nwell_y0, w + row_.nwell_overhang, row_.nwell_y1});
     cell_.add("prBoundary.boundary", {0, 0, w, row_.height});
 
-    // pins: every metal shape of a pin net, and one label inside the first of them
+    // pins: every metal shape of a pin net, labelled in the largest of them
     std::vector<geom::Shape> metal_shapes = cell_.shapes_on("Metal1.drawing");
     for (const std::string &net : pin_nets) {
-        bool labelled = false;
+        const geom::Shape *largest = nullptr;
         for (const geom::Shape &s : metal_shapes) {
             if (s.net != net) continue;
             cell_.add("Metal1.pin", s.rect, net);
-            if (!labelled) {
-                cell_.label("Metal1.text", {(s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2}, net);
-                labelled = true;
-            }
+            if (!largest || s.rect.width() * s.rect.height() > largest->rect.width() * largest->rect.height())
+                largest = &s;
         }
-        if (!labelled) throw std::logic_error(cell_.name() + ": pin " + net + " has no metal");
+        if (!largest) throw std::logic_error(cell_.name() + ": pin " + net + " has no metal");
+        const Rect &r = largest->rect;
+        cell_.label("Metal1.text", {(r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2}, net);
     }
     return cell_;
 }

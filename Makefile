@@ -1,0 +1,44 @@
+# tarsize flow: tool, cell views, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+JOBS ?= $(shell nproc)
+TOOL := build/tool/tarsize
+CELLS := tsz_hskeep_1 tsz_pcdrv_4
+VIEWS := build/views
+
+.PHONY: all tool views commit-views template test signoff library clean
+
+all: library
+
+tool:
+	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build build/tool -j $(JOBS)
+
+views: tool
+	$(TOOL) --out $(VIEWS) $(CELLS)
+
+# committed copies of the small views; signoff's rebuilt check compares them with a fresh build
+commit-views: views
+	mkdir -p cells/lef cells/cdl cells/verilog
+	for cell in $(CELLS); do \
+	  cp $(VIEWS)/lef/$$cell.lef cells/lef/ && \
+	  cp $(VIEWS)/cdl/$$cell.cdl cells/cdl/ && \
+	  cp $(VIEWS)/verilog/$$cell.v cells/verilog/ ; \
+	done
+
+template:
+	$(PYTHON_EXE) tech/measure_template.py --out tech/template.toml
+
+test: tool
+	ctest --test-dir build/tool --output-on-failure -j $(JOBS)
+
+signoff: views
+	signoff run signoff/tarsize.toml
+
+library: views signoff
+
+clean:
+	rm -rf build

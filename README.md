@@ -1,0 +1,38 @@
+# tarsize
+
+tarsize is a small library of domino equality-compare cells for IHP SG13G2, with the C++17 tool that draws them. The tool reads the kit's own rule table, layer maps and LEF, draws each cell in the 3.78 um row of sg13g2_stdcell, and writes its GDS, LEF, CDL and a functional Verilog model. Cells abut the kit's cells and carry their own substrate and well ties, like the kit's.
+
+| cell | function | notes |
+| --- | --- | --- |
+| tsz_hskeep_1 | Y = !D | high-skew output inverter with a PMOS keeper on D, driven by a feedback inverter from D |
+| tsz_pcdrv_4 | X = CK | precharge clock driver, two inverters skewed for a fast rising edge |
+
+The match lines, slices and the static fallback are not drawn yet. `signoff/pending` lists every open item.
+
+## Build and test
+
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout's Python module in `$PYTHON_EXE`, ngspice, Magic, Netgen, OpenROAD, and `signoff`, the sign-off command on the machine's PATH. Debian packages: cmake, g++, make, nlohmann-json3-dev, libtoml11-dev and catch2 (`.ci/run` installs them).
+
+On a fresh machine, from the top of the checkout:
+
+    make library    # build the tool, draw every cell into build/views, run signoff
+    make test       # build the tool and run the unit tests
+
+`make library` ends with `signoff run signoff/tarsize.toml`. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the best verdict is `SIGNOFF OPEN`, and no release is cut.
+
+`make commit-views` copies the LEF, CDL and Verilog of a fresh build into `cells/`, where they are committed. `make template` measures the row template again from the kit's sg13g2_inv_1 and sg13g2_fill_1 into `tech/template.toml`.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| src/geom | rectangles, cells, instances, GDS and LEF writers |
+| src/tech | readers for the kit's rule table, layer maps and LEF, and the row template |
+| src/circuit | circuit description, CDL and Verilog writers |
+| src/cells | the row builder and one generator per cell |
+| tech/ | the row template and the script that measures it |
+| cells/ | hand sizes and the committed views |
+| benches/ | plain ngspice benches |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| tests/ | unit tests, our own test inputs, deliberate test bugs |
+| doc/ | design notes and the design review table |
