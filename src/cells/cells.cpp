@@ -10,6 +10,13 @@ const std::map<std::string, Generator> &generators() {
     return table;
 }
 
+circuit::Mos add_device(circuit::Circuit &c, const std::filesystem::path &sizes, const std::string &id, bool pmos,
+                        const std::string &drain, const std::string &gate, const std::string &source) {
+    circuit::DeviceSize size = circuit::read_size(sizes, id);
+    c.devices.push_back({id, pmos, drain, gate, source, pmos ? "VDD" : "VSS", size.w, size.l, size.ng});
+    return c.devices.back();
+}
+
 std::vector<geom::LefPin> lef_pins(const circuit::Circuit &c) {
     std::vector<geom::LefPin> pins;
     for (const circuit::Port &p : c.ports) {

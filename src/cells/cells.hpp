@@ -28,6 +28,10 @@ const std::map<std::string, Generator> &generators();
 CellViews build_hskeep(const tech::Kit &kit, const tech::Template &row, const std::filesystem::path &sizes);
 CellViews build_pcdrv(const tech::Kit &kit, const tech::Template &row, const std::filesystem::path &sizes);
 
+// Adds a device sized from the cell's sizes file, with its bulk on the matching rail.
+circuit::Mos add_device(circuit::Circuit &circuit, const std::filesystem::path &sizes, const std::string &id,
+                        bool pmos, const std::string &drain, const std::string &gate, const std::string &source);
+
 std::vector<geom::LefPin> lef_pins(const circuit::Circuit &circuit);
 
 }  // namespace tarsize::cells

@@ -13,18 +13,14 @@ CellViews build_hskeep(const tech::Kit &kit, const tech::Template &row, const st
     c.output = "Y";
     c.function = "~D";
 
-    auto device = [&](const char *id, bool pmos, const char *d, const char *g, const char *s) {
-        circuit::DeviceSize size = circuit::read_size(sizes, id);
-        if (size.ng != 1) throw std::runtime_error(sizes.string() + ": " + id + " is drawn as one finger");
-        c.devices.push_back({id, pmos, d, g, s, pmos ? "VDD" : "VSS", size.w, size.l, size.ng});
-        return c.devices.back();
-    };
     // output inverter, feedback inverter, keeper
-    circuit::Mos mpo = device("MPO", true, "Y", "D", "VDD");
-    circuit::Mos mno = device("MNO", false, "Y", "D", "VSS");
-    circuit::Mos mpf = device("MPF", true, "fb", "D", "VDD");
-    circuit::Mos mnf = device("MNF", false, "fb", "D", "VSS");
-    circuit::Mos mpk = device("MPK", true, "D", "fb", "VDD");
+    circuit::Mos mpo = add_device(c, sizes, "MPO", true, "Y", "D", "VDD");
+    circuit::Mos mno = add_device(c, sizes, "MNO", false, "Y", "D", "VSS");
+    circuit::Mos mpf = add_device(c, sizes, "MPF", true, "fb", "D", "VDD");
+    circuit::Mos mnf = add_device(c, sizes, "MNF", false, "fb", "D", "VSS");
+    circuit::Mos mpk = add_device(c, sizes, "MPK", true, "D", "fb", "VDD");
+    for (const circuit::Mos &m : c.devices)
+        if (m.ng != 1) throw std::runtime_error(sizes.string() + ": " + m.name + " is drawn as one finger");
     if (mpo.l != mno.l || mpf.l != mnf.l)
         throw std::runtime_error(sizes.string() + ": an inverter's two devices share one gate and one length");
 

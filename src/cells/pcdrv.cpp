@@ -13,15 +13,10 @@ CellViews build_pcdrv(const tech::Kit &kit, const tech::Template &row, const std
     c.output = "X";
     c.function = "CK";
 
-    auto device = [&](const char *id, bool pmos, const char *d, const char *g, const char *s) {
-        circuit::DeviceSize size = circuit::read_size(sizes, id);
-        c.devices.push_back({id, pmos, d, g, s, pmos ? "VDD" : "VSS", size.w, size.l, size.ng});
-        return c.devices.back();
-    };
-    circuit::Mos mn1 = device("MN1", false, "ckb", "CK", "VSS");
-    circuit::Mos mp1 = device("MP1", true, "ckb", "CK", "VDD");
-    circuit::Mos mn2 = device("MN2", false, "X", "ckb", "VSS");
-    circuit::Mos mp2 = device("MP2", true, "X", "ckb", "VDD");
+    circuit::Mos mn1 = add_device(c, sizes, "MN1", false, "ckb", "CK", "VSS");
+    circuit::Mos mp1 = add_device(c, sizes, "MP1", true, "ckb", "CK", "VDD");
+    circuit::Mos mn2 = add_device(c, sizes, "MN2", false, "X", "ckb", "VSS");
+    circuit::Mos mp2 = add_device(c, sizes, "MP2", true, "X", "ckb", "VDD");
     if (mn1.ng != mp1.ng || mn2.ng != mp2.ng || mn1.l != mp1.l || mn2.l != mp2.l)
         throw std::runtime_error(sizes.string() + ": the devices of a stage share their gates, so ng and l must match");
     if (mn1.ng % 2)
