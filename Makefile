@@ -6,7 +6,6 @@ export PDK_ROOT PYTHON_EXE
 
 JOBS ?= $(shell nproc)
 TOOL := build/tool/tarsize
-CELLS := tsz_hskeep_1 tsz_pcdrv_4
 VIEWS := build/views
 
 .PHONY: all tool views commit-views template test signoff library clean
@@ -17,13 +16,14 @@ tool:
 	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build build/tool -j $(JOBS)
 
+# every cell the tool has a generator for
 views: tool
-	$(TOOL) --out $(VIEWS) $(CELLS)
+	$(TOOL) --out $(VIEWS) $$($(TOOL) --list)
 
 # committed copies of the small views; signoff's rebuilt check compares them with a fresh build
 commit-views: views
 	mkdir -p cells/lef cells/cdl cells/verilog
-	for cell in $(CELLS); do \
+	for cell in $$($(TOOL) --list); do \
 	  cp $(VIEWS)/lef/$$cell.lef cells/lef/ && \
 	  cp $(VIEWS)/cdl/$$cell.cdl cells/cdl/ && \
 	  cp $(VIEWS)/verilog/$$cell.v cells/verilog/ ; \

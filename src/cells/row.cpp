@@ -93,6 +93,14 @@ void RowBuilder::columns(std::vector<Column> cols, std::vector<Slot> slots) {
     cols_ = std::move(cols);
     slots_ = std::move(slots);
 
+    // A size off the grid would be snapped in the layout and differ from the CDL by less
+    // than LVS notices, and a gate is centred on the grid, so its length takes two grid steps.
+    Coord grid = kit_.lef.grid;
+    for (const Slot &s : slots_) {
+        if (s.wn % grid || s.wp % grid || ((s.wn > 0 || s.wp > 0) && s.l % (2 * grid)))
+            throw tech::KitError(cell_.name() + ": a finger of " + s.net + " is off the manufacturing grid");
+    }
+
     Coord gate = rule("Gat_a");
     for (const Slot &s : slots_) gate = std::max(gate, s.l);
     pitch_ = cont_ + 2 * rule("Cnt_f") + gate;

@@ -10,6 +10,7 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include "cells/row.hpp"
 #include "circuit/circuit.hpp"
 #include "geom/writers.hpp"
 #include "tech/tech.hpp"
@@ -229,4 +230,25 @@ TEST_CASE("read_size refuses bad device sizes", "[sizes]") {
                          MessageMatches(ContainsSubstring("MN2.w")));
     CHECK_THROWS_MATCHES(circuit::read_size(sizes, "MN3"), std::runtime_error,
                          MessageMatches(ContainsSubstring("MN3")));
+}
+
+TEST_CASE("the row builder refuses a finger off the grid", "[row]") {
+    tech::Kit kit = tech::Kit::load(tech::pdk_root_from_env(), "ihp-sg13g2");
+    tech::Template row = tech::Template::load(fs::path(TARSIZE_SOURCE_DIR) / "tech" / "template.toml");
+    std::vector<cells::Column> inverter = {{"VSS", "VDD"}, {"Y", "Y"}};
+
+    SECTION("on the grid") {
+        cells::RowBuilder builder(kit, row, "sample");
+        CHECK_NOTHROW(builder.columns(inverter, {{"A", 300, 605, 130}}));
+    }
+    SECTION("width 2 nm off") {
+        cells::RowBuilder builder(kit, row, "sample");
+        CHECK_THROWS_MATCHES(builder.columns(inverter, {{"A", 302, 600, 130}}), KitError,
+                             MessageMatches(ContainsSubstring("off the manufacturing grid")));
+    }
+    SECTION("length one grid step off centre") {
+        cells::RowBuilder builder(kit, row, "sample");
+        CHECK_THROWS_MATCHES(builder.columns(inverter, {{"A", 300, 600, 135}}), KitError,
+                             MessageMatches(ContainsSubstring("off the manufacturing grid")));
+    }
 }
