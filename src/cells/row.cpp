@@ -88,6 +88,31 @@ Rect RowBuilder::strip(std::size_t column, bool pmos) const {
     return r;
 }
 
+// A finger too narrow to hold a contact gets a pad of contactable diffusion at each of its
+// columns, and those columns stand back so the pad keeps Gat_d from the narrow gate's poly.
+bool RowBuilder::beside_narrow(std::size_t index) const {
+    Coord contactable = cont_ + 2 * cont_enclosure_;
+    for (std::size_t slot : {index - 1, index}) {
+        if (slot >= slots_.size()) continue;
+        for (Coord w : {slots_[slot].wn, slots_[slot].wp})
+            if (w > 0 && w < contactable) return true;
+    }
+    return false;
+}
+
+Coord RowBuilder::half_column(std::size_t index) const {
+    if (cols_.at(index).open) return rule("Gat_b") / 2;
+    Coord half = cont_ / 2 + rule("Cnt_f");
+    if (beside_narrow(index)) half = std::max(half, cont_ / 2 + cont_enclosure_ + rule("Gat_d"));
+    return half;
+}
+
+Coord RowBuilder::gate_x(std::size_t slot) const {
+    const Slot &s = slots_.at(slot);
+    if (s.wn == 0 && s.wp == 0) return (xs_.at(slot) + xs_.at(slot + 1)) / 2;
+    return xs_.at(slot) + half_column(slot) + s.length() / 2;
+}
+
 void RowBuilder::columns(std::vector<Column> cols, std::vector<Slot> slots) {
     if (slots.size() + 1 != cols.size()) throw std::logic_error("one gate slot between each pair of columns");
     cols_ = std::move(cols);
@@ -97,32 +122,54 @@ void RowBuilder::columns(std::vector<Column> cols, std::vector<Slot> slots) {
     // than LVS notices, and a gate is centred on the grid, so its length takes two grid steps.
     Coord grid = kit_.lef.grid;
     for (const Slot &s : slots_) {
-        if (s.wn % grid || s.wp % grid || ((s.wn > 0 || s.wp > 0) && s.l % (2 * grid)))
+        bool gated = s.wn > 0 || s.wp > 0;
+        if (s.wn % grid || s.wp % grid || (gated && (s.l % (2 * grid) || s.lp % (2 * grid))))
             throw tech::KitError(cell_.name() + ": a finger of " + s.net + " is off the manufacturing grid");
+        if (gated && s.l < rule("Gat_a"))
+            throw tech::KitError(cell_.name() + ": gate " + s.net + " shorter than the kit's minimum");
+        if ((s.wn > 0 && s.wn < rule("Act_a")) || (s.wp > 0 && s.wp < rule("Act_a")))
+            throw tech::KitError(cell_.name() + ": a finger of " + s.net + " is narrower than the kit's minimum");
     }
 
-    Coord gate = rule("Gat_a");
-    for (const Slot &s : slots_) gate = std::max(gate, s.l);
-    pitch_ = cont_ + 2 * rule("Cnt_f") + gate;
-    if (pitch_ - cont_ - 2 * cont_enclosure_ < rule("Act_b"))
-        throw tech::KitError(cell_.name() + ": diffusion break narrower than the Activ space");
-    first_x_ = diffusion_edge() + cont_enclosure_ + cont_ / 2;
+    // An open node carries no contact, so both its gates must be there and equally wide.
+    for (std::size_t i = 0; i < cols_.size(); ++i) {
+        if (!cols_[i].open) continue;
+        if (i == 0 || i + 1 == cols_.size() || !cols_[i].p.empty())
+            throw std::logic_error(cell_.name() + ": an open column lies between two NMOS gates");
+        const Slot &left = slots_[i - 1], &right = slots_[i];
+        if (left.wn == 0 || right.wn == 0 || left.wp || right.wp)
+            throw std::logic_error(cell_.name() + ": an open column lies between two NMOS gates");
+        if (left.wn != right.wn)
+            throw tech::KitError(cell_.name() + ": series gates " + left.net + " and " + right.net +
+                                 " share an open node, so they must be equally wide");
+    }
+
+    // column positions: contacted or open halves around each gate, a plain break elsewhere
+    Coord split = std::max(cont_ + 2 * cont_enclosure_ + rule("Act_b"), cont_ + 2 * rule("Cnt_f") + rule("Gat_a"));
+    xs_.assign(cols_.size(), 0);
+    xs_[0] = diffusion_edge() + cont_enclosure_ + cont_ / 2;
+    for (std::size_t i = 0; i < slots_.size(); ++i) {
+        const Slot &s = slots_[i];
+        bool gated = s.wn > 0 || s.wp > 0;
+        xs_[i + 1] = xs_[i] + (gated ? half_column(i) + s.length() + half_column(i + 1) : split);
+    }
 
     Coord nbottom_limit = std::max(row_.sub_psd_y1 + rule("pSD_j"), row_.sub_tie_y1 + rule("Act_b"));
     Coord ptop_limit = std::min(row_.pmos_psd_y1 - rule("pSD_i"), row_.well_tie_y0 - rule("Act_b"));
-    Coord half_column = cont_ / 2 + cont_enclosure_;
+    Coord reach = cont_ / 2 + cont_enclosure_;
 
     // diffusion and gates
     for (std::size_t i = 0; i < slots_.size(); ++i) {
         const Slot &s = slots_[i];
-        Coord left = column_x(i) - half_column, right = column_x(i + 1) + half_column;
-        Coord x = gate_x(i), half = s.l / 2;
+        Coord left = column_x(i) - reach, right = column_x(i + 1) + reach;
+        Coord x = gate_x(i), half = s.l / 2, half_p = s.pmos_length() / 2;
         // Where a wider finger meets a narrower one, its diffusion stops at its own drain
         // extension, to keep clear of the narrower gate's poly.
         auto span = [&](Coord w, bool pmos) {
             Coord x0 = left, x1 = right;
-            Coord stop = x - half - rule("Act_c");
-            Coord go = x + half + rule("Act_c");
+            Coord h = pmos ? half_p : half;
+            Coord stop = x - h - rule("Act_c");
+            Coord go = x + h + rule("Act_c");
             if (i > 0) {
                 Coord before = pmos ? slots_[i - 1].wp : slots_[i - 1].wn;
                 if (before > 0 && before < w) x0 = std::max(x0, stop);
@@ -150,18 +197,26 @@ void RowBuilder::columns(std::vector<Column> cols, std::vector<Slot> slots) {
             cell_.add("Activ.drawing", {x0, pbot_, x1, pbot_ + s.wp});
         }
         Coord endcap = rule("Gat_c");
-        if (s.wn > 0 && s.wp > 0) poly({x - half, ntop_ - s.wn - endcap, x + half, pbot_ + s.wp + endcap});
-        else if (s.wn > 0) poly({x - half, ntop_ - s.wn - endcap, x + half, ntop_});
-        else if (s.wp > 0) poly({x - half, pbot_, x + half, pbot_ + s.wp + endcap});
+        if (s.wn > 0 && s.wp > 0 && half_p != half) {
+            Coord middle = (ntop_ + pbot_) / 2;
+            poly({x - half, ntop_ - s.wn - endcap, x + half, middle + half_p});
+            poly({x - half_p, middle - half_p, x + half_p, pbot_ + s.wp + endcap});
+        } else if (s.wn > 0 && s.wp > 0)
+            poly({x - half, ntop_ - s.wn - endcap, x + half, pbot_ + s.wp + endcap});
+        else if (s.wn > 0)
+            poly({x - half, ntop_ - s.wn - endcap, x + half, ntop_});
+        else if (s.wp > 0)
+            poly({x - half_p, pbot_, x + half_p, pbot_ + s.wp + endcap});
     }
 
     // contacts and strips
     nstrip_.assign(cols_.size(), Rect{});
     pstrip_.assign(cols_.size(), Rect{});
     for (std::size_t i = 0; i < cols_.size(); ++i) {
-        if (!cols_[i].n.empty()) contacts(i, false, cols_[i].n);
-        if (!cols_[i].p.empty()) contacts(i, true, cols_[i].p);
         const Column &c = cols_[i];
+        if (c.open) continue;
+        if (!c.n.empty()) contacts(i, false, c.n);
+        if (!c.p.empty()) contacts(i, true, c.p);
         if (!c.n.empty() && c.n == c.p) {
             Rect n = nstrip_[i], p = pstrip_[i];
             metal({n.x0, n.y0, n.x1, p.y1}, c.n);
@@ -181,12 +236,21 @@ void RowBuilder::contacts(std::size_t index, bool pmos, const std::string &net) 
     }
     if (!found) throw std::logic_error(cell_.name() + ": diffusion column with no gate beside it");
 
+    Coord contactable = cont_ + 2 * cont_enclosure_;
+    if (height < contactable) {
+        height = contactable;
+        Coord x = column_x(index), reach = cont_ / 2 + cont_enclosure_;
+        Coord pad_y0 = pmos ? pbot_ : ntop_ - height;
+        cell_.add("Activ.drawing", {x - reach, pad_y0, x + reach, pad_y0 + height});
+    }
     Coord y0 = pmos ? pbot_ : ntop_ - height;
     Coord room = height - 2 * cont_enclosure_;
-    if (room < cont_) throw tech::KitError(cell_.name() + ": diffusion too narrow for a contact");
     Coord count = (room - cont_) / (cont_ + cont_space_) + 1;
     Coord span = count * cont_ + (count - 1) * cont_space_;
-    Coord start = y0 + cont_enclosure_ + geom::snap((room - span) / 2, 2 * kit_.lef.grid) ;
+    Coord slack = room - span;
+    Place place = pmos ? Place::Middle : cols_[index].n_at;
+    Coord offset = place == Place::Bottom ? 0 : place == Place::Top ? slack : geom::snap(slack / 2, 2 * kit_.lef.grid);
+    Coord start = y0 + cont_enclosure_ + offset;
     Coord x = column_x(index);
     for (Coord k = 0; k < count; ++k) {
         Coord y = start + k * (cont_ + cont_space_);
@@ -203,7 +267,7 @@ void RowBuilder::contacts(std::size_t index, bool pmos, const std::string &net) 
 
 geom::Cell RowBuilder::finish(const std::vector<std::string> &pin_nets) {
     Coord site = row_.site_width;
-    Coord used = column_x(cols_.size() - 1) + cont_ / 2 + cont_enclosure_ + diffusion_edge();
+    Coord used = xs_.back() + cont_ / 2 + cont_enclosure_ + diffusion_edge();
     for (const geom::Shape &s : cell_.shapes()) used = std::max(used, s.rect.x1 + rule("M1_b") / 2);
     Coord sites = (used + site - 1) / site;
     width_ = sites * site;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <algorithm>
 #include <string>
 #include <vector>
 
@@ -12,17 +13,26 @@ namespace tarsize::cells {
 using geom::Coord;
 using geom::Rect;
 
+enum class Place { Middle, Bottom, Top };
+
 // One diffusion column: the nets of its NMOS and PMOS diffusion ("" where there is none).
+// An open column is the uncontacted node between two series gates, drawn at poly spacing.
 struct Column {
     std::string n, p;
+    bool open = false;
+    Place n_at = Place::Middle;  // where the NMOS contacts sit in a wider diffusion
 };
 
 // The gate slot to the right of a column. A width of zero leaves that side without a gate,
-// which breaks the diffusion there.
+// which breaks the diffusion there. lp, when set, is the PMOS length of a shared gate.
 struct Slot {
     std::string net;
     Coord wn = 0, wp = 0;
     Coord l = 0;
+    Coord lp = 0;
+
+    Coord length() const { return std::max(l, lp); }
+    Coord pmos_length() const { return lp > 0 ? lp : l; }
 };
 
 enum class Level { Low, High };
@@ -35,9 +45,9 @@ class RowBuilder {
 
     void columns(std::vector<Column> cols, std::vector<Slot> slots);
 
-    Coord column_x(std::size_t index) const { return first_x_ + static_cast<Coord>(index) * pitch_; }
-    Coord gate_x(std::size_t slot) const { return column_x(slot) + pitch_ / 2; }
-    Coord pitch() const { return pitch_; }
+    Coord column_x(std::size_t index) const { return xs_.at(index); }
+    Coord gate_x(std::size_t slot) const;
+    std::size_t column_count() const { return cols_.size(); }
 
     // Band between the NMOS and PMOS diffusion: two levels for gate contacts and local metal.
     Rect contact_box(Coord x, Level level) const;
@@ -46,6 +56,7 @@ class RowBuilder {
 
     void poly(Rect r) { cell_.add("GatPoly.drawing", r); }
     void metal(Rect r, const std::string &net) { cell_.add("Metal1.drawing", r, net); }
+    void shape(const std::string &layer, Rect r, const std::string &net = "") { cell_.add(layer, r, net); }
 
     // Contact on a poly pad centred at x, with its Metal1 cover; returns the contact.
     Rect gate_contact(Coord x, Level level, const std::string &net);
@@ -66,6 +77,8 @@ class RowBuilder {
 
   private:
     Coord diffusion_edge() const;
+    Coord half_column(std::size_t index) const;
+    bool beside_narrow(std::size_t index) const;
     void contacts(std::size_t index, bool pmos, const std::string &net);
 
     const tech::Kit &kit_;
@@ -74,7 +87,8 @@ class RowBuilder {
     std::vector<Column> cols_;
     std::vector<Slot> slots_;
     std::vector<Rect> nstrip_, pstrip_;
-    Coord pitch_ = 0, first_x_ = 0, ntop_ = 0, pbot_ = 0, width_ = 0;
+    std::vector<Coord> xs_;
+    Coord ntop_ = 0, pbot_ = 0, width_ = 0;
     Coord cont_ = 0, cont_space_ = 0, cont_enclosure_ = 0, endcap_ = 0;
 };
 

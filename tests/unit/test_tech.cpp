@@ -20,6 +20,7 @@ using namespace tarsize;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
 using tech::KitError;
+using geom::Coord;
 
 namespace {
 
@@ -250,5 +251,83 @@ TEST_CASE("the row builder refuses a finger off the grid", "[row]") {
         cells::RowBuilder builder(kit, row, "sample");
         CHECK_THROWS_MATCHES(builder.columns(inverter, {{"A", 300, 600, 135}}), KitError,
                              MessageMatches(ContainsSubstring("off the manufacturing grid")));
+    }
+}
+
+TEST_CASE("open series nodes sit at poly spacing", "[row]") {
+    tech::Kit kit = tech::Kit::load(tech::pdk_root_from_env(), "ihp-sg13g2");
+    tech::Template row = tech::Template::load(fs::path(TARSIZE_SOURCE_DIR) / "tech" / "template.toml");
+    std::vector<cells::Column> stack = {{"Y", ""}, {"m", "", true}, {"VSS", ""}};
+    Coord contacted = kit.rules.nm("Cnt_a") / 2 + kit.rules.nm("Cnt_f");
+    Coord open = kit.rules.nm("Gat_b") / 2;
+
+    SECTION("equal widths") {
+        cells::RowBuilder builder(kit, row, "sample");
+        builder.columns(stack, {{"A", 400, 0, 130}, {"B", 400, 0, 150}});
+        CHECK(builder.column_x(1) - builder.column_x(0) == contacted + 130 + open);
+        CHECK(builder.column_x(2) - builder.column_x(1) == open + 150 + contacted);
+        CHECK(builder.gate_x(1) - builder.gate_x(0) == 65 + kit.rules.nm("Gat_b") + 75);
+        CHECK_THROWS_AS(builder.strip(1, false), std::logic_error);
+    }
+    SECTION("widths 5 nm apart, in either order") {
+        for (auto [first, second] : {std::pair<Coord, Coord>{400, 405}, {405, 400}}) {
+            cells::RowBuilder builder(kit, row, "sample");
+            CHECK_THROWS_MATCHES(builder.columns(stack, {{"A", first, 0, 130}, {"B", second, 0, 130}}), KitError,
+                                 MessageMatches(ContainsSubstring("equally wide")));
+        }
+    }
+    SECTION("an open node under a PMOS gate") {
+        cells::RowBuilder builder(kit, row, "sample");
+        std::vector<cells::Column> mixed = {{"Y", "Y"}, {"m", "", true}, {"VSS", "VDD"}};
+        CHECK_THROWS_AS(builder.columns(mixed, {{"A", 400, 400, 130}, {"B", 400, 400, 130}}), std::logic_error);
+    }
+}
+
+TEST_CASE("a gate may be longer on its PMOS side", "[row]") {
+    tech::Kit kit = tech::Kit::load(tech::pdk_root_from_env(), "ihp-sg13g2");
+    tech::Template row = tech::Template::load(fs::path(TARSIZE_SOURCE_DIR) / "tech" / "template.toml");
+    cells::RowBuilder builder(kit, row, "sample");
+    builder.columns({{"VSS", "VDD"}, {"Y", "Y"}}, {{"A", 400, 300, 130, 260}});
+    geom::Cell cell = builder.finish({"Y", "VDD", "VSS"});
+
+    // one poly piece 0.13 um wide over the NMOS, one 0.26 um wide over the PMOS
+    Coord x = builder.gate_x(0);
+    int narrow = 0, wide = 0;
+    for (const geom::Shape &s : cell.shapes_on("GatPoly.drawing")) {
+        if (s.rect.x0 == x - 65 && s.rect.y0 < builder.ntop()) ++narrow;
+        if (s.rect.x0 == x - 130 && s.rect.y1 > builder.pbot()) ++wide;
+    }
+    CHECK(narrow == 1);
+    CHECK(wide == 1);
+    CHECK(builder.column_x(1) - builder.column_x(0) == 2 * (kit.rules.nm("Cnt_a") / 2 + kit.rules.nm("Cnt_f")) + 260);
+}
+
+TEST_CASE("a finger too narrow for a contact gets contact pads", "[row]") {
+    tech::Kit kit = tech::Kit::load(tech::pdk_root_from_env(), "ihp-sg13g2");
+    tech::Template row = tech::Template::load(fs::path(TARSIZE_SOURCE_DIR) / "tech" / "template.toml");
+    Coord contactable = kit.rules.nm("Cnt_a") + 2 * kit.rules.nm("Cnt_c");
+    Coord set_back = kit.rules.nm("Cnt_a") / 2 + kit.rules.nm("Cnt_c") + kit.rules.nm("Gat_d");
+    std::vector<cells::Column> keeper = {{"", "D"}, {"", "VDD"}};
+
+    SECTION("half of the smallest contactable finger") {
+        cells::RowBuilder builder(kit, row, "sample");
+        builder.columns(keeper, {{"fb", 0, contactable / 2, 210}});
+        geom::Cell cell = builder.finish({"D", "VDD", "VSS"});
+        CHECK(builder.column_x(1) - builder.column_x(0) == 2 * set_back + 210);
+        int pads = 0;
+        for (const geom::Shape &s : cell.shapes_on("Activ.drawing"))
+            if (s.rect.y0 == builder.pbot() && s.rect.height() == contactable) ++pads;
+        CHECK(pads == 2);
+    }
+    SECTION("just contactable: no pads, the usual pitch") {
+        cells::RowBuilder builder(kit, row, "sample");
+        builder.columns(keeper, {{"fb", 0, contactable, 210}});
+        CHECK(builder.column_x(1) - builder.column_x(0) ==
+              kit.rules.nm("Cnt_a") + 2 * kit.rules.nm("Cnt_f") + 210);
+    }
+    SECTION("one grid step under the Activ minimum") {
+        cells::RowBuilder builder(kit, row, "sample");
+        CHECK_THROWS_MATCHES(builder.columns(keeper, {{"fb", 0, kit.rules.nm("Act_a") - 5, 210}}), KitError,
+                             MessageMatches(ContainsSubstring("narrower than the kit's minimum")));
     }
 }
