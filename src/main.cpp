@@ -80,7 +80,7 @@ int main(int argc, char **argv) {
 
             geom::write_gds(out / "gds" / (name + ".gds"), "tarsize", views.layout, lookup);
             geom::LefMacro macro{&views.layout, kit.lef.site.name, views.width, row.height, views.pins,
-                                 row.pin_layer, row.pin_layer + ".drawing"};
+                                 row.pin_layer, row.pin_layer + ".drawing", {{"Metal2.drawing", "Metal2"}}};
             geom::write_lef(out / "lef" / (name + ".lef"), {macro});
             write_text(out / "cdl" / (name + ".cdl"), circuit::cdl(views.circuit));
             write_text(out / "verilog" / (name + ".v"), circuit::verilog(views.circuit));

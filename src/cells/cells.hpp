@@ -27,10 +27,13 @@ const std::map<std::string, Generator> &generators();
 
 CellViews build_hskeep(const tech::Kit &kit, const tech::Template &row, const std::filesystem::path &sizes);
 CellViews build_pcdrv(const tech::Kit &kit, const tech::Template &row, const std::filesystem::path &sizes);
+CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const std::filesystem::path &sizes);
 
-// Adds a device sized from the cell's sizes file, with its bulk on the matching rail.
-circuit::Mos add_device(circuit::Circuit &circuit, const std::filesystem::path &sizes, const std::string &id,
-                        bool pmos, const std::string &drain, const std::string &gate, const std::string &source);
+// Adds a device sized from the cell's sizes file, with its bulk on the matching rail. A
+// device of a repeated class (one per bit) reads the class's size under its own name.
+circuit::Mos &add_device(circuit::Circuit &circuit, const std::filesystem::path &sizes, const std::string &id,
+                         bool pmos, const std::string &drain, const std::string &gate, const std::string &source,
+                         const std::string &name = "");
 
 std::vector<geom::LefPin> lef_pins(const circuit::Circuit &circuit);
 

@@ -55,6 +55,11 @@ void write_lef(const std::filesystem::path &path, const std::vector<LefMacro> &m
             out << "    DIRECTION " << pin.direction << " ;\n";
             out << "    USE " << pin.use << " ;\n";
             if (pin.use == "POWER" || pin.use == "GROUND") out << "    SHAPE ABUTMENT ;\n";
+            if (pin.gate_area > 0) {
+                char area[64];
+                std::snprintf(area, sizeof area, "    ANTENNAGATEAREA %.4f ;\n", pin.gate_area);
+                out << area;
+            }
             out << "    PORT\n      LAYER " << macro.pin_layer << " ;\n";
             int count = 0;
             for (const Shape &shape : metal)
@@ -65,9 +70,19 @@ void write_lef(const std::filesystem::path &path, const std::vector<LefMacro> &m
         std::vector<Shape> blocked;
         for (const Shape &shape : metal)
             if (!pin_nets.count(shape.net)) blocked.push_back(shape);
-        if (!blocked.empty()) {
-            out << "  OBS\n    LAYER " << macro.pin_layer << " ;\n";
-            for (const Shape &shape : blocked) out << rect_line(shape.rect);
+        std::vector<std::pair<std::string, std::vector<Shape>>> obs;
+        if (!blocked.empty()) obs.push_back({macro.pin_layer, blocked});
+        for (const auto &[layer, lef_layer] : macro.obstructions) {
+            std::vector<Shape> upper = cell.shapes_on(layer);
+            std::sort(upper.begin(), upper.end(), by_position);
+            if (!upper.empty()) obs.push_back({lef_layer, upper});
+        }
+        if (!obs.empty()) {
+            out << "  OBS\n";
+            for (const auto &[layer, shapes] : obs) {
+                out << "    LAYER " << layer << " ;\n";
+                for (const Shape &shape : shapes) out << rect_line(shape.rect);
+            }
             out << "  END\n";
         }
         out << "END " << cell.name() << "\n\n";

@@ -26,6 +26,7 @@ struct LefPin {
     std::string name;
     std::string direction;  // INPUT, OUTPUT, INOUT
     std::string use;        // SIGNAL, POWER, GROUND
+    double gate_area = 0;   // um2 of gate behind an input, for ANTENNAGATEAREA
 };
 
 struct LefMacro {
@@ -36,6 +37,8 @@ struct LefMacro {
     std::vector<LefPin> pins;
     std::string pin_layer;   // routing layer name in LEF, e.g. Metal1
     std::string metal_layer; // the cell's layer holding pin and obstruction metal, e.g. Metal1.drawing
+    // upper metals drawn inside the cell, each written whole as OBS: cell layer, LEF layer
+    std::vector<std::pair<std::string, std::string>> obstructions;
 };
 
 // LEF 5.8 abstract: shapes of a pin's net on metal_layer become its PORT, the rest OBS.
