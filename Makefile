@@ -5,7 +5,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
 JOBS ?= $(shell nproc)
-TOOL := build/tool/tarsize
+# A copy of the tree (a fault's, say) builds in a folder of its own, because CMake's
+# cache remembers the source folder it was made for.
+TOOL_DIR ?= build/tool
+TOOL := $(TOOL_DIR)/tarsize
 VIEWS := build/views
 
 .PHONY: all tool views commit-views template test signoff library clean
@@ -13,8 +16,8 @@ VIEWS := build/views
 all: library
 
 tool:
-	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	cmake --build build/tool -j $(JOBS)
+	cmake -S . -B $(TOOL_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build $(TOOL_DIR) -j $(JOBS) $(TOOL_TARGET)
 
 # every cell the tool has a generator for
 views: tool
@@ -33,7 +36,7 @@ template:
 	$(PYTHON_EXE) tech/measure_template.py --out tech/template.toml
 
 test: tool
-	ctest --test-dir build/tool --output-on-failure -j $(JOBS)
+	ctest --test-dir $(TOOL_DIR) --output-on-failure -j $(JOBS)
 
 signoff: views
 	signoff run signoff/tarsize.toml
