@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""benches/mlfoot4_delay.sp must name the slow state of a netlist with one weakened branch."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import bench_run
+
+ROOT = bench_run.ROOT
+STATES = [f"bit{bit}_{side}" for side in ("a1b0", "a0b1") for bit in range(4)]
+
+# The weak branches of the cases are slower by tens of ps, so a closer runner-up means the case
+# no longer tests the choice.
+LEAD_PS = 10.0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", required=True, help="a tsz_mlfoot4_1 case with one slow state")
+    parser.add_argument("--folder", required=True, type=Path, help="run folder")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--bit", required=True, type=int, help="bit of the slow state")
+    parser.add_argument("--a", required=True, type=int, choices=(0, 1), help="A of the slow state (B is the other)")
+    arguments = parser.parse_args()
+    slow = f"bit{arguments.bit}_a{arguments.a}b{1 - arguments.a}"
+
+    expected = ["delay_ps", "worst_bit", "worst_a", *(f"{state}_ps" for state in STATES)]
+    try:
+        figures = bench_run.run(ROOT / "benches" / "mlfoot4_delay.sp", arguments.netlist, arguments.corner,
+                                arguments.folder, expected)
+    except bench_run.BenchError as error:
+        print(f"FAIL {error} (log in {arguments.folder})")
+        return 1
+
+    delays = {state: figures[f"{state}_ps"] for state in STATES}
+    for state, delay in delays.items():
+        print(f"{state}_ps = {delay:.3f}")
+    print(f"bench: delay_ps = {figures['delay_ps']:.3f}, worst_bit = {figures['worst_bit']:g}, worst_a = {figures['worst_a']:g}")
+
+    problems = []
+    runner_up = max(delay for state, delay in delays.items() if state != slow)
+    if delays[slow] < runner_up + LEAD_PS:
+        problems.append(f"the case is not what it claims: {slow} leads the next state by {delays[slow] - runner_up:.1f} ps")
+    if (figures["worst_bit"], figures["worst_a"]) != (arguments.bit, arguments.a):
+        problems.append(f"the bench names bit {figures['worst_bit']:g} with A = {figures['worst_a']:g}, not {slow}")
+    if figures["delay_ps"] != delays[slow]:
+        problems.append(f"delay_ps {figures['delay_ps']:g} is not {slow}_ps {delays[slow]:g}")
+    for problem in problems:
+        print(f"FAIL {problem}")
+    if not problems:
+        print("PASS")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
