@@ -1,16 +1,16 @@
 Design review
 =============
 
-The tree holds the geometry core, the kit readers, the template, tsz_hskeep_1 and tsz_pcdrv_4
-with their LEF, CDL and Verilog views, the sign-off configuration and CI. No match line,
-characteriser or sizing loop exists yet, so every finding of the plan's two reviews is still
-open, and each row names the part that will close it.
+The tree holds the geometry core, the kit readers, the template, tsz_hskeep_1, tsz_pcdrv_4 and
+tsz_mlfoot4_1 with their views, two plain benches of the match line, three faults, the sign-off
+configuration and CI. No characteriser or sizing loop exists yet, so the findings that need them
+stay open, and each row names the part that will close them.
 
-We have not simulated any of these cases ourselves. The first review's figures come from its own
-short ngspice runs of schematic-level match lines with the kit's lv models, and the second
-review's cases were worked by reading. The only runs of ours behind this page are OpenSTA 3.1.0
-probes on two small Liberty cells written for the purpose, described in doc/rules.rst. The
-rules that the second review adds for parts not yet built are also in doc/rules.rst.
+The first review's figures come from its own short ngspice runs of schematic-level match lines
+with the kit's lv models, and the second review's cases were worked by reading. Our runs behind
+this page are the sign-off runs of tsz_mlfoot4_1 named in each row, the tests named there, and
+the OpenSTA 3.1.0 probes described in doc/rules.rst. The rules that the second review adds for
+parts not yet built are also in doc/rules.rst.
 
 First review
 ------------
@@ -33,24 +33,27 @@ First review
      - Noise figures are margins with a floor of 40% of VDD. Single-rail cells get a single-side
        row, fs_hot is a sign-off corner, and the fault is judged on the single-side row of
        tsz_mlfoot4_1 at fs_hot.
-     - mlfoot4_noise for the sized and the halved keeper at tt, ss and fs_hot, and the keeper
-       fault entry
-     - open (tsz_mlfoot4_1, sizing loop)
+     - The fault keeper_width_halved (patch on the generator's keeper code) against
+       mlfoot4_single_noise, and the noise bench at every corner
+     - closed: the halved keeper gives 36.7% at fs_hot against 41.6% sized, and signoff's faults
+       check catches it
    * - 2
      - Counted against one branch device, a keeper at K = 2 holds PN near 1.0 V against a
        single mismatch, well above the inverter trip, so MISS never rises.
      - wrong result
      - K is taken against the whole evaluating path. The keeper stays at least 0.30 um wide and
        is weakened by length. The loop requires evaluation at sf and reports K = 1 and K = 2.
-     - A loop case with a keeper that cannot evaluate must come out infeasible with its reason.
-     - open (sizing loop)
+     - The test mlfoot4_keeper_k2_record draws the cell at K = 2 and records whether it
+       evaluates at sf. A loop case with a keeper that cannot evaluate must come out infeasible.
+     - recorded: at K = 1.99 the drawn cell's schematic does not evaluate at sf (MISS reaches
+       0.2% of VDD at -40 °C and 45.9% at 125 °C); loop case open
    * - 3
      - With the keeper gate on the loaded MISS pin, a 2% change in keeper width moved the delay
        at ss and 125 °C from 1.99 ns to 1.58 ns or 3.10 ns.
      - wrong result
      - A feedback inverter driven by PN drives the keeper gate.
      - The loop records the delay at ±2% keeper width, and the agreement rows hold within 5%.
-     - fix drawn in tsz_hskeep_1, test open (sizing loop)
+     - fix drawn in tsz_hskeep_1 and tsz_mlfoot4_1, test open (sizing loop)
    * - 4
      - In the footless cell, four mismatching bits held while CLK is low leave PN at 0.18 V and
        MISS high, drawing 123 µA at tt.
@@ -68,23 +71,24 @@ First review
      - The footed cells give signoff vectors in which data changes only while CLK is low, and
        our own bench checks each setup and hold at one point.
      - ``signoff run --only logic`` on tsz_mlfoot4_1, and the constraint re-check
-     - open (tsz_mlfoot4_1, characteriser)
+     - confirmed: signoff's own walk raises B0 during evaluate (step 153) and MISS stays high;
+       pending until the characteriser gives the cell its vectors
    * - 6
      - A keeper at K = 1 on 0.15 um branches is 0.15 um wide, and halving it breaks the Activ
        minimum. A patch on the sizes file also loses its context at every loop run.
      - blocks the faults check
      - The patch halves the keeper in the generator's code, and the keeper is never narrower
        than 0.30 um.
-     - After a fresh loop run the patch applies to a copy and gives a DRC-clean keeper of half
-       the width.
-     - open (tsz_mlfoot4_1, sizing loop)
+     - The fault keeper_width_halved, built by signoff, and the kit DRC deck on its GDS
+     - closed: the patch halves the 0.30 um keeper to 0.15 um in layout and schematic, the row
+       builder draws it with contact pads, and its GDS has no DRC violation
    * - 7
      - A foot 0.64 um or wider holds two contacts, so removing one leaves it connected and LVS
        passes.
      - blocks the faults check
      - The patch removes every contact on the foot's VSS side.
-     - ``signoff run --only lvs,faults`` with the entry
-     - open (tsz_mlfoot4_1)
+     - The fault foot_contacts_removed in signoff's faults check
+     - closed: lvs fails with the foot node split from VSS
    * - 8
      - A naive characteriser needs about 76,000 transients per corner for the domino data pins,
        hours on two cores, and abutment over every row cell would want 640 junctions against
@@ -124,19 +128,8 @@ First review
      - minor
      - Folded into the plan.
      - The width of tsz_mlfoot4_1, and the load axis in the Liberty of tsz_pcdrv_4
-     - open (tsz_mlfoot4_1, slices, characteriser)
-
-Second review
--------------
-
-Every case below is correct as stated, and its test belongs to a part that does not exist yet.
-The fix for R2-1 differs from the one suggested, and R2-5 needs one addition, because OpenSTA
-does not enforce the suggested checks as written (see doc/rules.rst).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 9 27 19 10
-
+     - width recorded (45 sites against 38 for the kit tree and the plan's 28, see the layout
+       review below); load axis open (characteriser)
    * - No.
      - Failing case
      - Severity
@@ -164,9 +157,9 @@ does not enforce the suggested checks as written (see doc/rules.rst).
      - The margin is the largest amplitude below which every amplitude passes, found by steps
        from zero to the first failure and a bisection below it, in the loop and in every noise
        bench. (Rules, Noise margin.)
-     - A unit test of the search on a synthetic pass test with a failing window, and the noise
-       benches
-     - open (sizing loop, benches)
+     - The test mlfoot4_noise_window (a stand-in cell that fails only between 0.36 and 0.48 VDD
+       must give 35.9%), and mlfoot4_noise at every corner
+     - closed for the plain bench, which steps by 0.0125 VDD (layout review L1); open for the loop
    * - R2-3
      - tsz_orcomb4_1 and tsz_mlfree4_1 take data that arrive during evaluate, but get only
        CLK-to-MISS arcs. OpenSTA drops the data delay from the path and checks late data only
@@ -200,3 +193,96 @@ does not enforce the suggested checks as written (see doc/rules.rst).
      - The loop's recovery figure, a bench that runs a match right after a mismatch with CLK
        low for the Liberty width, and pulse-width slack in tagcmp
      - open (sizing loop, characteriser, routed block)
+
+Layout review of tsz_mlfoot4_1
+------------------------------
+
+The drawn cell brought a change to the plan: PN and the foot node run on two Metal2 buses inside
+the cell. Its layout was reviewed against the plan and the issue by extraction, ngspice runs of
+the extracted cell, builds of all three faults, an OpenROAD placement with pin access and a
+short detailed route, and reading. The table gives each case with the fix and the run that now
+covers it. Figures before a fix come from the review's runs on the first drawn cell (46 sites,
+complement pair at 0.30/0.26 and 0.52/0.13 um, keeper 0.30/0.22 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - Common noise at fs_hot was 36.2%. Around the complement inverters' trip point both
+       devices of every branch are half on, and PN falls. On the schematic a 0.05 VDD step jumped
+       over the window (0.436 to about 0.47 V) and the bench reported 100%.
+     - wrong result
+     - Complement pair at L = 0.20 um for both devices, which moves the trip point to 0.376 VDD
+       at fs_hot. The noise bench steps by 0.0125 VDD.
+     - mlfoot4_common_noise at every corner (100%), mlfoot4_noise_window
+     - closed
+   * - L2
+     - The keeper-halved fault could not be built: a 0.15 um finger holds no contact, and
+       signoff counts a failed build as no catch.
+     - blocks the mission
+     - The row builder gives narrow fingers contact pads. The keeper stays at 0.30/0.21 um, so
+       nothing is made slower for the fault.
+     - The fault keeper_width_halved, the kit DRC deck on its GDS, and the unit test for narrow
+       fingers
+     - closed
+   * - L3
+     - PN carried 13.9 fF against the plan's estimate of about 6 fF. At the 0.21 um minimum
+       spacing the two buses alone coupled 3.8 fF between PN and foot. Without that coupling the
+       tt delay fell from 220.6 to 198.4 ps.
+     - costs a budget
+     - The PN bus moved up to the low band level, 0.545 um from the foot bus.
+     - mlfoot4_delay: 212.7 ps at tt after the move, with the final sizes
+     - closed; the rest of the PN load is the loop's
+   * - L4
+     - Metal2 cannot cross the buses, so about 37 of the 45 Metal2 tracks over the cell are closed
+       to routes through the row. A 32-bit slice of eight segments would close about 150 um of row.
+     - costs a budget
+     - None in the cell. Every pin is reachable from above, and the review's placement routed
+       with no violation, crossing the row on Metal4.
+     - tagcmp, with the pin access recorded per pin
+     - open (routed block)
+   * - L5
+     - The cell was 46 sites against 38 for four sg13g2_xor2_1 and one sg13g2_nor4_1, and the
+       plan's estimate of 28. Ten diffusion breaks take 5.1 um and the complements 4.6 um.
+     - costs a budget
+     - Keeper back at 0.30 um (45 sites). Not tried: ending the foot group on the A3 complement's
+       source column, and foot fingers beside each chain.
+     - The width printed by tarsize and the LEF size
+     - open
+   * - L6
+     - tests/unit/test_tech.cpp did not compile (Coord undeclared).
+     - blocks CI
+     - Declared.
+     - make test
+     - closed
+   * - L7
+     - The CLK pin bar was 0.16 um wide, too narrow for a Via1 without a Metal1 patch.
+     - minor
+     - The bar is 0.21 um, grown over the drain column. The B pins are 0.21 um too.
+     - signoff lef
+     - closed
+   * - L8
+     - Our LEF had no antenna data, which every kit cell has.
+     - minor
+     - Inputs carry ANTENNAGATEAREA from the circuit. Outputs carry no ANTENNADIFFAREA yet.
+     - cell_views (OpenROAD reads the LEF without a warning)
+     - open for the output diffusion area
+   * - L9
+     - The two layout fault patches applied 13 lines off.
+     - minor
+     - All three patches were made again from the final generator.
+     - signoff faults
+     - closed
+   * - L10
+     - The single-side margin at fs_hot is close to the floor, and the keeper fault rests on it.
+     - minor
+     - None by hand. The loop sizes for it.
+     - mlfoot4_single_noise: 41.6% at fs_hot
+     - open (sizing loop)

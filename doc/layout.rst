@@ -45,6 +45,22 @@ So an NMOS finger is at most 0.52 um and a PMOS finger at most 1.24 um. Wider de
 fingers. Where a wide finger meets a narrower one across a shared column, the wide diffusion stops
 ``Act_c`` past its own gate, so that the narrower gate's endcap keeps ``Gat_d`` from it.
 
+A finger narrower than a contact needs (``Cnt_a + 2 Cnt_c``, 0.30 um) gets a pad of that height
+at each of its columns. Those columns stand ``Cnt_a/2 + Cnt_c + Gat_d`` from the gate instead of
+``Cnt_a/2 + Cnt_f``, so the pad keeps ``Gat_d`` from the narrow gate's poly. Nothing narrower
+than ``Act_a`` is drawn.
+
+Columns and gates
+-----------------
+
+Column positions add up gate by gate. A contacted column stands ``Cnt_a/2 + Cnt_f`` from the
+edge of each gate beside it, so the pitch grows with a longer gate. An open column is the
+uncontacted node between two series NMOS gates (the match lines' branches). It has no contact
+and no strip, its two gates are ``Gat_b`` apart, and they must be equally wide. A gate may be
+longer on its PMOS side (a complement inverter that must trip low, say), which is drawn as two
+poly pieces that meet in the band. A break between two diffusion islands is 0.51 um, which leaves
+exactly ``Act_b`` between them.
+
 Wiring
 ------
 
@@ -53,6 +69,9 @@ net gets one strip through the band. Gate contacts sit in the band, on pads that
 column with a drain strip, and poly bars on the band levels join gates of one net. A bar may pass
 under a drain strip, which is how tsz_hskeep_1 brings D from the keeper's drain to both inverters.
 Pins are the whole Metal1 of their net, and the LEF abstract is written from the same shapes.
+A cell that needs Metal2 inside (only tsz_mlfoot4_1, for its PN and foot buses) gets every Metal2
+shape as an obstruction, and each input pin carries the gate area behind it as
+ANTENNAGATEAREA.
 
 The diffusion keeps ``Act_b``/2 from the cell side, and more where the implant and well overhangs
 of the template need it (``pSD_c`` less the 0.07 um overhang sets 0.11 um). Kit cells keep at least
@@ -73,6 +92,10 @@ Cells
    * - tsz_pcdrv_4
      - first stage on an even number of fingers | second stage sharing the last source column
      - 10
+   * - tsz_mlfoot4_1
+     - complements | four series chains between them | foot and precharge | keeper | feedback
+       inverter | output inverter (doc/mlfoot4.rst)
+     - 45
 
 Kit files
 ---------

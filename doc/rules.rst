@@ -21,15 +21,19 @@ At VDD every bit is a valid matching 1 and MISS stays low. A bisection whose fir
 
 The search runs at each corner in two phases:
 
-1. The amplitude steps up from zero by 0.05 VDD (0.05, 0.10, up to 1.00) and stops at the first
-   step that fails. If none fails, the margin is 100%.
+1. The amplitude steps up from zero by 0.0125 VDD (up to 1.00) and stops at the first step that
+   fails. If none fails, the margin is 100%.
 2. Five bisection steps between the last passing step and the first failing one give the
    margin, which is the last amplitude that passed.
 
-The margin is known to 0.05/32 VDD and is printed in percent of VDD with one decimal. The 40%
-floor is itself a step, so a cell meets it only if every step up to 0.40 VDD passed. A failing
-window narrower than one step can hide between two steps, so the step must not be widened to save
-time. A step whose measure ngspice could not make counts as a failing step, and the row says why.
+The margin is known to 0.0125/32 VDD and is printed in percent of VDD with one decimal, cut
+rather than rounded. The 40% floor is itself a step, so a cell meets it only if every step up to
+0.40 VDD passed. A failing window narrower than one step can hide between two steps. The first
+drawn tsz_mlfoot4_1 showed one: at fs_hot its common case failed only from 0.436 to about
+0.47 V, around the complement inverters' trip point. On the schematic a 0.05 VDD step passed at
+0.42 and at 0.48 V and reported 100%. The step was cut to 0.0125 VDD for that reason and must not be
+widened to save time. A probe whose measure ngspice could not make stops the run, and so does a
+failure at zero amplitude, and the row fails with the reason.
 The loop and the plain benches use this search with the same step, count and pass test.
 
 .. list-table::
@@ -59,9 +63,9 @@ transition time, and falls only after CLK has fallen. The pass test takes the ma
 from CLK rising to CLK falling (50% points). The CLK transition and the MISS load are those of
 the loop's evaluate-delay figure.
 
-A unit test of the search feeds it a synthetic pass test that fails only between 0.36 and
-0.48 VDD. The search must return 35.9%. A plain bisection over the whole range with the same five
-steps would return 96.9%.
+A test of the search (mlfoot4_noise_window) runs the bench on a stand-in cell whose MISS rises
+only while A0 is between 0.36 and 0.48 VDD. The search must return 35.9% on both sides. A plain
+bisection over the whole range with the same five steps would return 96.9%.
 
 Timing arcs and checks
 ----------------------

@@ -1,0 +1,241 @@
+tsz_mlfoot4_1
+=============
+
+tsz_mlfoot4_1 is the footed 4-bit match line. While CLK is low the precharge PMOS holds PN high
+and MISS low. When CLK rises the foot turns on, and any bit whose A and B differ opens one of its
+two series branches, PN falls and MISS rises. A feedback inverter from PN drives the PMOS keeper,
+so the keeper lets go as soon as PN starts to fall, whatever MISS is loaded with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - A0 to A3, B0 to B3
+     - input
+     - compare data, single rail, stable while CLK is high
+   * - CLK
+     - input
+     - low precharges, high evaluates
+   * - MISS
+     - output
+     - ``CLK & ((A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3))``
+
+Circuit
+-------
+
+Each bit has two branches from PN to the common foot node, A then B_N, and A_N then B, so the
+devices gated by the data pins' own complements sit next to different ends of each branch. The
+complements come from inverters inside the cell, and their outputs are the internal nets an0 to
+an3 and bn0 to bn3. One foot NMOS on CLK ties the foot node to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - drain, gate, source
+     - sizes
+   * - MPC
+     - PN, CLK, VDD
+     - precharge
+   * - MNFOOT
+     - foot, CLK, VSS
+     - foot
+   * - MNAi, MNBNi
+     - PN, Ai, mai and mai, bni, foot
+     - class MNA and MNBN
+   * - MNANi, MNBi
+     - PN, ani, mbi and mbi, Bi, foot
+     - class MNAN and MNB
+   * - MPIAi, MNIAi, MPIBi, MNIBi
+     - ani from Ai, bni from Bi
+     - class MPI and MNI
+   * - MPO, MNO
+     - MISS from PN
+     - high-skew output inverter
+   * - MPF, MNF
+     - fb from PN
+     - feedback inverter
+   * - MPK
+     - PN, fb, VDD
+     - keeper
+
+The sizes file (cells/sizes/tsz_mlfoot4_1.toml) gives one size per class, and every bit uses it.
+The keeper ratio K is the keeper's W/L over the W/L of the path that evaluates one mismatching
+bit, both branch devices and the foot in series (1/K_eff is the sum of their L/W).
+
+Sizes
+-----
+
+The hand sizes below were chosen on the schematic with 3 fF on PN and then checked on the
+extracted cell. They stand until the sizing loop re-sizes the cell on its own layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - W/L (um), fingers
+     - why
+   * - MNA, MNAN, MNBN, MNB
+     - 0.52/0.13, 1
+     - the widest NMOS finger the row takes; narrower branches cost 20 to 37 ps at tt
+   * - MNFOOT
+     - 2.08/0.13, 4
+     - the foot is only 0.0625 of the path's 0.5625 in 1/K_eff
+   * - MPC
+     - 0.80/0.13, 2
+     - PN back at 0.9 VDD 339 ps after CLK falls at ss (schematic)
+   * - MPI, MNI
+     - 0.30/0.20 and 0.52/0.20, 1
+     - complements that trip low (0.376 VDD at fs_hot), see Noise below
+   * - MPO, MNO
+     - 3.36/0.13, 3 and 0.30/0.13, 1
+     - high-skew output stage
+   * - MPF, MNF
+     - 0.60/0.13 and 0.30/0.13, 1
+     - feedback inverter
+   * - MPK
+     - 0.30/0.21, 1
+     - K = 0.80, at the 0.30 um floor and weakened by length
+
+Noise
+-----
+
+Single-rail data makes common noise special. When A and B rise together, A_N and B_N fall, so a
+common pulse above the complement inverters' trip point turns every branch off. Just below the
+trip point, however, A and A_N are both half on and all eight branches leak at once. With the
+complements at L = 0.13 um that window sat from 0.436 to about 0.47 V at fs_hot, and the common
+margin there was 36.2% on the extracted cell. At L = 0.20 um for both devices of the
+complement pair the trip point drops to 0.376 VDD, where the NMOS barely conducts, and the window
+is gone. The noise bench steps by 0.0125 VDD for this reason (doc/rules.rst, Noise margin).
+
+Layout
+------
+
+The cell is one row, left to right:
+
+.. code-block:: text
+
+   B0 complement | chain 0 | A0 and B1 complements | chain 1 | ... | chain 3 | A3 complement
+   | foot fingers, precharge on the last two | keeper | feedback inverter | output inverter
+
+Each chain is four NMOS gates on one diffusion, foot | bn | ma | A | PN | an | mb | B | foot. The
+series nodes ma and mb carry no contact, so their gates sit at poly spacing (0.31 um apart
+instead of the 0.51 um contacted pitch), and both gates around an open node must be equally wide.
+Each complement pair is an ordinary pair of inverters with its output strip through the band.
+
+The chains need PN and the foot node joined across the whole cell, and the complement inverters'
+VSS and VDD strips cut every Metal1 path along the row. Both nodes therefore run on Metal2 buses,
+with Via1 stacked on the diffusion contacts. This is the cell's one departure from the plan's
+Metal1-only wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring, y (um)
+     - reaches
+   * - foot
+     - Metal2, 0.445 to 0.645
+     - both foot columns of each chain and every foot finger
+   * - PN
+     - Metal2, 1.19 to 1.39
+     - the PN column of each chain, a jog up to the precharge drains at the high band level, and
+       the PN gate bar of the feedback and output inverters
+   * - bni
+     - Metal1, low band level
+     - from the complement's strip to the bn gate, leftwards
+   * - ani
+     - Metal1, high band level
+     - from the complement's strip to the an gate, rightwards
+   * - Ai
+     - Metal1 from a high pad on the chain gate, up and over at y = 2.52 to 2.78
+     - the complement's gate; this metal is the pin
+   * - Bi
+     - poly track at y = 2.43 to 2.59 from the complement's gate to the chain gate
+     - a Metal1 bar 0.21 um wide on the track, over the chain's left foot, is the pin
+   * - CLK
+     - poly bar at the low band level over the foot gates
+     - a Metal1 bar 0.21 um wide above the first precharge finger is the pin
+
+The PN bus sits at the low band level, 0.545 um above the foot bus. At the 0.21 um minimum
+spacing the two buses alone coupled 3.8 fF between PN and foot, which cost 22 ps at tt. Every
+signal pin has Metal1 at least 0.25 um above the PN bus, so a router reaches each pin with a
+Via1 from above. From below, Metal2 cannot cross the buses, which blocks about 37 of the 45
+Metal2 tracks over the cell for routes that would pass through the row. The LEF lists the buses
+as Metal2 obstructions and gives every input its gate area as ANTENNAGATEAREA.
+
+The cell is 45 sites (21.60 um, 81.6 um2), against 38 sites for four sg13g2_xor2_1 and one
+sg13g2_nor4_1. The chains take 6.56 um, the eight complements 4.64 um and the ten diffusion
+breaks 5.1 um, so the breaks and complements are where a smaller cell must come from.
+
+Figures
+-------
+
+Extracted cell, from ``signoff run signoff/tarsize.toml`` on this tree (benches mlfoot4_delay and
+mlfoot4_noise, CLK an ideal 50 ps ramp, MISS loaded with 10 fF, evaluate held for 1 ns in the
+delay bench and 5 ns in the noise bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - evaluate delay (ps), worst state
+     - common margin
+     - single margin
+     - MISS at end of evaluate
+   * - tt (1.2 V, 25 C)
+     - 212.7, bit 3, B high
+     - 100%
+     - 50.8%
+     - 100% of VDD
+   * - ss (1.08 V, 125 C)
+     - 358.3, bit 3, B high
+     - 100%
+     - 53.0%
+     - 100%
+   * - fs_hot (fs, 1.2 V, 125 C)
+     - 208.9, bit 3, B high
+     - 100%
+     - 41.6%
+     - 100%
+   * - sf_cold (sf, 1.08 V, -40 C)
+     - 342.4, bit 3, B high
+     - 100%
+     - 62.3%
+     - 100%
+   * - sf_hot (sf, 1.08 V, 125 C)
+     - 284.2, bit 3, B high
+     - 100%
+     - 51.0%
+     - 100%
+
+The four bits are drawn alike, so the worst bit differs from the others by well under 1 ps, and
+only the branch type (B high, through A_N and B) is a real difference. The single-side margin at
+fs_hot is 1.6 points above the floor, and the keeper fault depends on that row.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch (tests/faults)
+     - must fail
+   * - every contact on the VSS side of the foot fingers removed
+     - foot_contacts_removed.patch
+     - lvs
+   * - the metal from the feedback inverter to the keeper gate left out
+     - keeper_feedback_cut.patch
+     - lvs
+   * - the keeper drawn at half its width, in layout and schematic alike
+     - keeper_width_halved.patch
+     - mlfoot4_single_noise at fs_hot
+
+A keeper finger of 0.15 um cannot hold a contact, so the row builder draws any finger narrower
+than a contact needs with a pad of contactable diffusion at each of its columns, set back so the
+pad keeps ``Gat_d`` from the narrow gate. The halved keeper is therefore a legal, DRC-clean
+device, and the product keeper stays at 0.30/0.21 um rather than a slower 0.60/0.42 um of the
+same K.

@@ -6,8 +6,9 @@ tarsize is a small library of domino equality-compare cells for IHP SG13G2, with
 | --- | --- | --- |
 | tsz_hskeep_1 | Y = !D | high-skew output inverter with a PMOS keeper on D, driven by a feedback inverter from D |
 | tsz_pcdrv_4 | X = CK | precharge clock driver, two inverters skewed for a fast rising edge |
+| tsz_mlfoot4_1 | MISS = CLK & ((A0^B0) \| ... \| (A3^B3)) | footed 4-bit match line, complements made inside, 45 sites (doc/mlfoot4.rst) |
 
-The match lines, slices and the static fallback are not drawn yet. `signoff/pending` lists every open item.
+The footless and current-mirror match lines, the slices, the domino OR and the static fallback are not drawn yet. `signoff/pending` lists every open item.
 
 ## Build and test
 
