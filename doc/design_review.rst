@@ -198,10 +198,11 @@ Layout review of tsz_mlfoot4_1
 ------------------------------
 
 The drawn cell brought a change to the plan: PN and the foot node run on two Metal2 buses inside
-the cell. Its layout was reviewed against the plan and the issue by extraction, ngspice runs of
+the cell. Its layout was checked against the plan and the issue with extraction, ngspice runs of
 the extracted cell, builds of all three faults, an OpenROAD placement with pin access and a
-short detailed route, and reading. The table gives each case with the fix and the run that now
-covers it. Figures before a fix come from the review's runs on the first drawn cell (46 sites,
+short detailed route, and a reading of the change. A KLayout DRC of that routed placement,
+antenna rules and mismatch were not run. The table gives each case with the fix and the run that
+now covers it. Figures before a fix come from the review's runs on the first drawn cell (46 sites,
 complement pair at 0.30/0.26 and 0.52/0.13 um, keeper 0.30/0.22 um).
 
 .. list-table::
@@ -283,6 +284,6 @@ complement pair at 0.30/0.26 and 0.52/0.13 um, keeper 0.30/0.22 um).
    * - L10
      - The single-side margin at fs_hot is close to the floor, and the keeper fault rests on it.
      - minor
-     - None by hand. The loop sizes for it.
+     - None yet. The loop sizes for it.
      - mlfoot4_single_noise: 41.6% at fs_hot
      - open (sizing loop)

@@ -175,6 +175,15 @@ def read_figures(text, expected=(), returncode=0):
     return figures
 
 
+def verdict(problems, passed="PASS"):
+    """Prints each problem, or the pass line, and gives the exit code."""
+    for problem in problems:
+        print(f"FAIL {problem}")
+    if not problems:
+        print(passed)
+    return 1 if problems else 0
+
+
 def run(deck, netlist, corner_name, folder, expected=(), control=()):
     write_run(deck, netlist, corner_name, folder, control)
     text, returncode = simulate(folder)

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import bench_run
+
 RUNNER = Path(__file__).resolve().parent / "bench_run.py"
 
 
@@ -27,11 +29,7 @@ def main():
         problems.append("the run printed figures")
     if not re.search(arguments.message, done.stderr):
         problems.append(f"the error does not match '{arguments.message}'")
-    for problem in problems:
-        print(f"FAIL {problem}")
-    if not problems:
-        print("PASS")
-    return 1 if problems else 0
+    return bench_run.verdict(problems)
 
 
 if __name__ == "__main__":

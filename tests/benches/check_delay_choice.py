@@ -64,11 +64,7 @@ def main():
         if abs(figures["miss_low_pct"] - lowest) > 1e-6 * lowest:
             problems.append(f"{label}: miss_low_pct is {figures['miss_low_pct']}, not the {lowest} of {state_name(bit, a)}")
 
-    for problem in problems:
-        print(f"FAIL {problem}")
-    if not problems:
-        print("PASS")
-    return 1 if problems else 0
+    return bench_run.verdict(problems)
 
 
 if __name__ == "__main__":

@@ -46,11 +46,7 @@ def main():
         problems.append(f"the bench names bit {figures['worst_bit']:g} with A = {figures['worst_a']:g}, not {slow}")
     if figures["delay_ps"] != delays[slow]:
         problems.append(f"delay_ps {figures['delay_ps']:g} is not {slow}_ps {delays[slow]:g}")
-    for problem in problems:
-        print(f"FAIL {problem}")
-    if not problems:
-        print("PASS")
-    return 1 if problems else 0
+    return bench_run.verdict(problems)
 
 
 if __name__ == "__main__":

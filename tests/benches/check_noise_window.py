@@ -23,11 +23,7 @@ def main():
         print(f"FAIL {error}")
         return 1
     problems = [f"{name} = {figures[name]}, not {EXPECTED}" for name in names if figures[name] != EXPECTED]
-    for problem in problems:
-        print(f"FAIL {problem}")
-    if not problems:
-        print(f"PASS both margins {EXPECTED}")
-    return 1 if problems else 0
+    return bench_run.verdict(problems, f"PASS both margins {EXPECTED}")
 
 
 if __name__ == "__main__":
