@@ -167,6 +167,8 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
     Coord via = b.rule("V1_a"), via_end = b.rule("V1_c1");
     Coord m2_space = b.rule("Mn_b"), m2_side = b.rule("Mn_c"), m2_half = b.rule("Mn_a") / 2;
     Coord grid = kit.lef.grid;
+    // Via landings are 0.26 um wide rather than the 0.21 um a Via1 needs, so that the short
+    // room between the VSS rail and a foot contact still meets the Metal1 area rule.
     Coord landing_half = grid_up(via / 2 + b.rule("V1_c") + 25, grid);
     // the area rule reads in nm like a length, so 0.09 um2 is 90 * 1000 nm2
     Coord landing_height = grid_up(b.rule("M1_d") * 1000 / (2 * landing_half), grid);
@@ -217,8 +219,9 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
 
     // chains: bn from the left at the low level, A and an at the high level, B to its track
     Coord inverter_top = b.pbot() + mpi.w;
-    Coord track_y0 = grid_up(std::max(inverter_top + b.rule("Gat_d"), high.y1 + poly_space + (pad - 160) / 2), grid);
-    Rect track{0, track_y0, 0, track_y0 + 160};
+    Coord track_width = b.rule("Gat_a") + 6 * grid;
+    Coord track_y0 = grid_up(std::max(inverter_top + b.rule("Gat_d"), high.y1 + poly_space + (pad - track_width) / 2), grid);
+    Rect track{0, track_y0, 0, track_y0 + track_width};
     Coord inverter_strip_top = b.strip(complements[0].bn_column, true).y1;
     Coord a_contact_y0 = grid_up(std::max({inverter_top + b.rule("Cnt_e"), inverter_strip_top + metal_space + endcap,
                                            high_metal.y1 + metal_space + endcap}),
