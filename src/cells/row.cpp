@@ -125,7 +125,7 @@ void RowBuilder::columns(std::vector<Column> cols, std::vector<Slot> slots) {
         bool gated = s.wn > 0 || s.wp > 0;
         if (s.wn % grid || s.wp % grid || (gated && (s.l % (2 * grid) || s.lp % (2 * grid))))
             throw tech::KitError(cell_.name() + ": a finger of " + s.net + " is off the manufacturing grid");
-        if (gated && s.l < rule("Gat_a"))
+        if (gated && (s.l < rule("Gat_a") || (s.lp > 0 && s.lp < rule("Gat_a"))))
             throw tech::KitError(cell_.name() + ": gate " + s.net + " shorter than the kit's minimum");
         if ((s.wn > 0 && s.wn < rule("Act_a")) || (s.wp > 0 && s.wp < rule("Act_a")))
             throw tech::KitError(cell_.name() + ": a finger of " + s.net + " is narrower than the kit's minimum");

@@ -302,6 +302,20 @@ TEST_CASE("a gate may be longer on its PMOS side", "[row]") {
     CHECK(builder.column_x(1) - builder.column_x(0) == 2 * (kit.rules.nm("Cnt_a") / 2 + kit.rules.nm("Cnt_f")) + 260);
 }
 
+TEST_CASE("a gate one grid pair under the kit's length is refused on either side", "[row]") {
+    tech::Kit kit = tech::Kit::load(tech::pdk_root_from_env(), "ihp-sg13g2");
+    tech::Template row = tech::Template::load(fs::path(TARSIZE_SOURCE_DIR) / "tech" / "template.toml");
+    Coord shortest = kit.rules.nm("Gat_a");
+    std::vector<cells::Column> inverter = {{"VSS", "VDD"}, {"Y", "Y"}};
+    for (auto [l, lp] : {std::pair<Coord, Coord>{shortest - 10, 0}, {shortest, shortest - 10}}) {
+        cells::RowBuilder builder(kit, row, "sample");
+        CHECK_THROWS_MATCHES(builder.columns(inverter, {{"A", 400, 300, l, lp}}), KitError,
+                             MessageMatches(ContainsSubstring("shorter than the kit's minimum")));
+    }
+    cells::RowBuilder builder(kit, row, "sample");
+    CHECK_NOTHROW(builder.columns(inverter, {{"A", 400, 300, shortest, shortest}}));
+}
+
 TEST_CASE("a finger too narrow for a contact gets contact pads", "[row]") {
     tech::Kit kit = tech::Kit::load(tech::pdk_root_from_env(), "ihp-sg13g2");
     tech::Template row = tech::Template::load(fs::path(TARSIZE_SOURCE_DIR) / "tech" / "template.toml");
