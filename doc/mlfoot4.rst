@@ -25,10 +25,10 @@ so the keeper lets go as soon as PN starts to fall, whatever MISS is loaded with
 Circuit
 -------
 
-Each bit has two branches from PN to the common foot node, A then B_N, and A_N then B, so the
-devices gated by the data pins' own complements sit next to different ends of each branch. The
-complements come from inverters inside the cell, and their outputs are the internal nets an0 to
-an3 and bn0 to bn3. One foot NMOS on CLK ties the foot node to VSS.
+Each bit has two branches from PN to the common foot node, A then B_N, and A_N then B. The
+devices on A and A_N sit next to PN, and those on B_N and B next to the foot. The complements
+come from inverters inside the cell, and their outputs are the internal nets an0 to an3 and bn0
+to bn3. One foot NMOS on CLK ties the foot node to VSS.
 
 .. list-table::
    :header-rows: 1
