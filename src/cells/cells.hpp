@@ -30,7 +30,8 @@ CellViews build_pcdrv(const tech::Kit &kit, const tech::Template &row, const std
 CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const std::filesystem::path &sizes);
 
 // Adds a device sized from the cell's sizes file, with its bulk on the matching rail. A
-// device of a repeated class (one per bit) reads the class's size under its own name.
+// device of a repeated class (one per bit) reads the class's size under its own name. The
+// returned reference holds only until the next device is added.
 circuit::Mos &add_device(circuit::Circuit &circuit, const std::filesystem::path &sizes, const std::string &id,
                          bool pmos, const std::string &drain, const std::string &gate, const std::string &source,
                          const std::string &name = "");

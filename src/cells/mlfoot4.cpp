@@ -170,8 +170,10 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
     // Via landings are 0.26 um wide rather than the 0.21 um a Via1 needs, so that the short
     // room between the VSS rail and a foot contact still meets the Metal1 area rule.
     Coord landing_half = grid_up(via / 2 + b.rule("V1_c") + 25, grid);
-    // the area rule reads in nm like a length, so 0.09 um2 is 90 * 1000 nm2
-    Coord landing_height = grid_up(b.rule("M1_d") * 1000 / (2 * landing_half), grid);
+    // Shortest Metal1 of a given width that meets the area rule. The rule reads in nm like a
+    // length, so 0.09 um2 is 90 * 1000 nm2.
+    auto area_length = [&](Coord width) { return grid_up((b.rule("M1_d") * 1000 + width - 1) / width, grid); };
+    Coord landing_height = area_length(2 * landing_half);
     Coord low_metal_floor = row.vss_rail_y1 + metal_space;
     Rect low = b.pad_box(0, Level::Low), high = b.pad_box(0, Level::High);
     Rect high_metal = b.metal_box(0, 0, Level::High);
@@ -229,14 +231,6 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
     Coord a_metal_y0 = a_contact_y0 - endcap, a_metal_y1 = a_contact_y0 + contact + endcap;
     if (a_metal_y1 + metal_space > row.vdd_rail_y0) refuse("the complement PMOS leaves no room for the A routes");
 
-    auto contact_at = [&](Coord x, Coord y_centre, const std::string &net) {
-        Rect cut{x - contact / 2, y_centre - contact / 2, x + contact / 2, y_centre + contact / 2};
-        b.shape("Cont.drawing", cut);
-        b.poly({x - pad / 2, cut.y0 - (pad - contact) / 2, x + pad / 2, cut.y1 + (pad - contact) / 2});
-        b.metal({cut.x0, cut.y0 - endcap, cut.x1, cut.y1 + endcap}, net);
-        return cut;
-    };
-
     Coord pn_x0 = 0;
     for (int i = 0; i < bits; ++i) {
         const Chain &ch = chains[i];
@@ -262,7 +256,7 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
         Coord inverter_cut_x = source_x - contact - metal_space;
         inverter_cut_x = std::min(inverter_cut_x, inverter_x);
         b.poly({inverter_x - mpi.l / 2, inverter_top, inverter_x + mpi.l / 2, a_contact_y0 + contact});
-        Rect inverter_cut = contact_at(inverter_cut_x, a_contact_y0 + contact / 2, a);
+        Rect inverter_cut = b.poly_contact(inverter_cut_x, a_contact_y0 + contact / 2, a);
         b.metal({a_cut.x0, high_metal.y0, a_cut.x1, a_metal_y1}, a);
         b.metal({a_cut.x0, a_metal_y0, inverter_cut.x1, a_metal_y1}, a);
 
@@ -272,7 +266,7 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
         b.poly({b_inverter_x - mpi.l / 2, inverter_top, b_inverter_x + mpi.l / 2, track.y1});
         b.poly({b_chain_x - mnb.l / 2, b.ntop(), b_chain_x + mnb.l / 2, track.y1});
         b.poly({b_inverter_x - mpi.l / 2, track.y0, b_chain_x + mnb.l / 2, track.y1});
-        Rect pin_cut = contact_at(b.column_x(ch.left_foot), (track.y0 + track.y1) / 2, bsig);
+        Rect pin_cut = b.poly_contact(b.column_x(ch.left_foot), (track.y0 + track.y1) / 2, bsig);
         Coord bar = b.rule("V1_a") / 2 + b.rule("V1_c") + grid;
         Coord pin_x = (pin_cut.x0 + pin_cut.x1) / 2;
         b.metal({pin_x - bar, pin_cut.y0 - endcap, pin_x + bar, row.vdd_rail_y0 - metal_space}, bsig);
@@ -287,20 +281,28 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
     std::size_t pin_slot = clk_slots[foot_fingers - precharge_fingers];
     Coord pin_gate = b.gate_x(pin_slot);
     std::size_t pin_drain = cols[pin_slot].p == "PN" ? pin_slot : pin_slot + 1;
-    Coord pin_x = b.column_x(pin_drain) < pin_gate ? pin_gate - lean(foot.l) : pin_gate + lean(foot.l);
+    Coord clk_x = b.column_x(pin_drain) < pin_gate ? pin_gate - lean(foot.l) : pin_gate + lean(foot.l);
     Coord precharge_top = b.pbot() + mpc.finger_width();
     Coord pin_y0 = grid_up(std::max(precharge_top + b.rule("Cnt_e"), b.strip(pin_drain, true).y1 + metal_space + endcap),
                            grid);
     if (pin_y0 + contact + endcap + metal_space > row.vdd_rail_y0 - metal_space)
         refuse("the precharge PMOS leaves no room for the CLK pin above it");
     b.poly({pin_gate - foot.l / 2, precharge_top, pin_gate + foot.l / 2, pin_y0 + contact});
-    Rect clk_cut = contact_at(pin_x, pin_y0 + contact / 2, "CLK");
+    Rect clk_cut = b.poly_contact(clk_x, pin_y0 + contact / 2, "CLK");
     Coord widen = b.rule("V1_a") + 2 * b.rule("V1_c") + grid - contact;
     Rect clk_bar{clk_cut.x0, clk_cut.y0 - endcap, clk_cut.x1, row.vdd_rail_y0 - metal_space};
     // the bar grows away from the source strip, over the drain column
-    if (pin_x < pin_gate) clk_bar.x0 -= widen;
+    if (clk_x < pin_gate) clk_bar.x0 -= widen;
     else clk_bar.x1 += widen;
     b.metal(clk_bar, "CLK");
+
+    // a PMOS drain strip carried down to the high band level
+    auto drop_to_high = [&](std::size_t col, const std::string &net) {
+        Rect strip = b.strip(col, true);
+        Rect down{strip.x0, high_metal.y0, strip.x1, strip.y1};
+        b.metal(down, net);
+        return down;
+    };
 
     // PN at the high level over the precharge drains, tied to the bus by a jog
     Coord keeper_x = b.column_x(keeper_drain);
@@ -308,9 +310,7 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
     Coord route_x0 = jog_x - via / 2 - via_end;
     for (std::size_t col = 0; col <= keeper_drain; ++col) {
         if (cols[col].p != "PN") continue;
-        Rect strip = b.strip(col, true);
-        b.metal({strip.x0, high_metal.y0, strip.x1, strip.y1}, "PN");
-        route_x0 = std::min(route_x0, strip.x0);
+        route_x0 = std::min(route_x0, drop_to_high(col, "PN").x0);
     }
     b.metal({route_x0, high_metal.y0, keeper_x + contact / 2, high_metal.y1}, "PN");
     Rect high_via{0, (high_metal.y0 + high_metal.y1) / 2 - via / 2, 0, (high_metal.y0 + high_metal.y1) / 2 + via / 2};
@@ -333,17 +333,14 @@ CellViews build_mlfoot4(const tech::Kit &kit, const tech::Template &row, const s
         if (slots[s].wn == 0) b.gate_reach(s, Level::Low);
     b.poly({source_x - pad / 2, low.y0, last_output + output_l / 2, low.y1});
     Coord pn_height = pn_cut.y1 - pn_cut.y0 + 2 * endcap;
-    Coord pn_half = std::max(via / 2 + via_end, grid_up(b.rule("M1_d") * 1000 / pn_height / 2 + 1, grid));
+    Coord pn_half = std::max(via / 2 + via_end, grid_up(area_length(pn_height) / 2, grid));
     b.metal({source_x - pn_half, pn_cut.y0 - endcap, source_x + pn_half, pn_cut.y1 + endcap}, "PN");
     via1(source_x, pn_vias);
     m2_bus(pn_x0, source_x, pn_vias, "PN");
 
     // MISS: join the output drains at the high level
     if (miss_columns.size() > 1) {
-        for (std::size_t col : miss_columns) {
-            Rect strip = b.strip(col, true);
-            b.metal({strip.x0, high_metal.y0, strip.x1, strip.y1}, "MISS");
-        }
+        for (std::size_t col : miss_columns) drop_to_high(col, "MISS");
         b.metal({b.strip(miss_columns.front(), true).x0, high_metal.y0, b.strip(miss_columns.back(), true).x1,
                  high_metal.y1},
                 "MISS");

@@ -66,8 +66,14 @@ Rect RowBuilder::metal_box(Coord x0, Coord x1, Level level) const {
 
 Rect RowBuilder::gate_contact(Coord x, Level level, const std::string &net) {
     Rect c = contact_box(x, level);
+    return poly_contact(x, (c.y0 + c.y1) / 2, net);
+}
+
+Rect RowBuilder::poly_contact(Coord x, Coord y, const std::string &net) {
+    Rect c{x - cont_ / 2, y - cont_ / 2, x + cont_ / 2, y + cont_ / 2};
+    Coord d = rule("Cnt_d");
     cell_.add("Cont.drawing", c);
-    poly(pad_box(x, level));
+    poly({c.x0 - d, c.y0 - d, c.x1 + d, c.y1 + d});
     metal({c.x0, c.y0 - endcap_, c.x1, c.y1 + endcap_}, net);
     return c;
 }

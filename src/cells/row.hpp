@@ -60,6 +60,8 @@ class RowBuilder {
 
     // Contact on a poly pad centred at x, with its Metal1 cover; returns the contact.
     Rect gate_contact(Coord x, Level level, const std::string &net);
+    // The same at any height, for poly routed outside the band
+    Rect poly_contact(Coord x, Coord y, const std::string &net);
     // Poly from a gate of `slot` down (or up) into the band, for a gate drawn on one side only.
     void gate_reach(std::size_t slot, Level level);
 
