@@ -10,8 +10,10 @@ JOBS ?= $(shell nproc)
 TOOL_DIR ?= build/tool
 TOOL := $(TOOL_DIR)/tarsize
 VIEWS := build/views
+LIB := build/lib
+CORNERS := tt ss fs_hot
 
-.PHONY: all tool views commit-views template test signoff library clean
+.PHONY: all tool views commit-views extract lib commit-lib template test signoff library clean
 
 all: library
 
@@ -25,20 +27,38 @@ views: tool
 
 # committed copies of the small views; signoff's rebuilt check compares them with a fresh build
 commit-views: views
-	mkdir -p cells/lef cells/cdl cells/verilog
+	mkdir -p cells/lef cells/cdl
 	for cell in $$($(TOOL) --list); do \
 	  cp $(VIEWS)/lef/$$cell.lef cells/lef/ && \
-	  cp $(VIEWS)/cdl/$$cell.cdl cells/cdl/ && \
-	  cp $(VIEWS)/verilog/$$cell.v cells/verilog/ ; \
+	  cp $(VIEWS)/cdl/$$cell.cdl cells/cdl/ ; \
 	done
+
+# the netlists that signoff simulates, in build/extracted
+extract: views
+	signoff extract signoff/tarsize.toml -j $(JOBS) --out build/extract
+
+# one ngspice session per corner, corners side by side; Verilog from the typical library
+lib: extract
+	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix lib-,$(CORNERS))
+	$(TOOL) verilog --lib $(LIB)/tt/tarsize_tt.lib --out $(LIB)/verilog
+
+lib-%:
+	OMP_NUM_THREADS=1 $(TOOL) characterise --corner $* --out $(LIB) $$($(TOOL) --list)
+
+commit-lib: lib
+	mkdir -p cells/lib cells/verilog
+	cp $(foreach c,$(CORNERS),$(LIB)/$(c)/tarsize_$(c).lib) cells/lib/
+	cp $(LIB)/verilog/*.v cells/verilog/
 
 template:
 	$(PYTHON_EXE) tech/measure_template.py --out tech/template.toml
 
+# the constraint re-check reads the libraries and the extracted netlists; they are made only if missing
 test: tool
+	@for corner in $(CORNERS); do test -f $(LIB)/$$corner/tarsize_$$corner.lib || exit 1; done || $(MAKE) --no-print-directory lib
 	ctest --test-dir $(TOOL_DIR) --output-on-failure -j $(JOBS)
 
-signoff: views
+signoff: lib
 	signoff run signoff/tarsize.toml
 
 library: views signoff

@@ -2,9 +2,10 @@ Design review
 =============
 
 The tree holds the geometry core, the kit readers, the template, tsz_hskeep_1, tsz_pcdrv_4 and
-tsz_mlfoot4_1 with their views, two plain benches of the match line, three faults, the sign-off
-configuration and CI. No characteriser or sizing loop exists yet, so the findings that need them
-stay open, and each row names the part that will close them.
+tsz_mlfoot4_1 with their views, the characteriser with Liberty and Verilog for those three cells,
+two plain benches of the match line, four faults, the sign-off configuration and CI. No sizing
+loop exists yet, so the findings that need it stay open, and each row names the part that will
+close them.
 
 The first review's figures come from its own short ngspice runs of schematic-level match lines
 with the kit's lv models, and the second review's cases were worked by reading. Our runs behind
@@ -71,8 +72,11 @@ First review
      - The footed cells give signoff vectors in which data changes only while CLK is low, and
        our own bench checks each setup and hold at one point.
      - ``signoff run --only logic`` on tsz_mlfoot4_1, and the constraint re-check
-     - confirmed: signoff's own walk raises B0 during evaluate (step 153) and MISS stays high;
-       pending until the characteriser gives the cell its vectors
+     - closed: with vectors of 16 compares (precharge, data, evaluate) the logic check passes at
+       every corner. signoff then simulates none of the cell's constraints, and
+       tests/benches/check_constraints.py re-simulates each at one point. signoff's liberty
+       check still asks for data-to-MISS arcs, which the cell must not have; that item is a
+       'tool:' row in signoff/pending
    * - 6
      - A keeper at K = 1 on 0.15 um branches is 0.15 um wide, and halving it breaks the Activ
        minimum. A patch on the sizes file also loses its context at every loop run.
@@ -99,7 +103,9 @@ First review
        time.
      - The step times that .ci/run prints, and the characterisation time of tsz_mlfoot4_1 and
        of each slice
-     - open (characteriser, slices)
+     - open for the slices. The characteriser keeps to the fix (doc/charlib.rst), and
+       tsz_mlfoot4_1 still takes most of the characterisation time: see the times that CI prints
+       and the closing note of the characteriser
    * - 9
      - Re-running the loop on the 32-bit slice inside signoff costs 3.5 to 16 minutes per
        candidate, and on a 4-bit cell the missing diffusion and wire moved the delay by -5% and
@@ -113,8 +119,9 @@ First review
      - The CLK swap fault could crash the characteriser, and a crash is no catch.
      - blocks the faults check
      - The fault builds only GDS and CDL, so signoff's logic check meets the swapped devices.
-     - The fault entry run alone
-     - open (tsz_mlfoot4_1, characteriser)
+     - The fault entry clk_swapped_with_data in signoff's faults check
+     - closed: the fault's build makes GDS, LEF and CDL only, and the logic check fails on the
+       swapped cell against the committed Verilog and Liberty
    * - 11
      - The footless cell's 16 gate pins sat about 0.44 um apart against a 0.48 um Metal2 pitch,
        so at least two had no track.

@@ -47,6 +47,5 @@ struct DeviceSize {
 DeviceSize read_size(const std::filesystem::path &path, const std::string &device);
 
 std::string cdl(const Circuit &circuit);
-std::string verilog(const Circuit &circuit);
 
 }  // namespace tarsize::circuit

@@ -1,0 +1,134 @@
+Characterisation
+================
+
+Every cell ships a Liberty library per corner and a Verilog model, both from our own ngspice runs
+on the netlist that ``signoff extract`` writes from the drawn cell. signoff simulates that same
+netlist in its arcs check, so a table entry and signoff's run differ only by the stimulus and the
+step, never by the parasitics.
+
+.. code-block:: none
+
+   make lib          # views, signoff extract, one session per corner, Verilog from tarsize_tt
+   make commit-lib   # copies into cells/lib and cells/verilog
+
+``tarsize characterise --corner NAME CELL...`` runs one corner of signoff/tarsize.limits.toml (tt,
+ss and fs_hot) in one ngspice session, through libngspice, with one thread. The corners run side
+by side as separate processes, each in build/lib/CORNER/run, where ngspice.log keeps every
+command and line of output. The library is written to build/lib/CORNER/tarsize_CORNER.lib only
+when every cell has finished. A measure that cannot be made (an output that never crosses a
+level, a run that never settles, an ngspice error) stops the corner with the cell, the point and
+the measure named. ``tarsize verilog`` then writes the Verilog models from the typical library.
+
+Models are read as the kit's ngspice set-up reads them: the osdi commands of the kit's .spiceinit
+and the corner sections of cornerMOSlv.lib and its neighbours, as in signoff's own decks.
+
+Stimulus and measures
+---------------------
+
+Inputs are straight ramps whose 20-80% time is the table's transition, so the whole ramp lasts
+the transition divided by 0.6. Delays are taken between 50% points and output transitions between
+20% and 80%, the thresholds of the kit's sg13g2_stdcell libraries, which our headers repeat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - figure
+     - measured as
+   * - delay, transition
+     - one run per table point, with the input rising and then falling once the output has
+       settled (within 2% of its rail, and at least 1 ns after the ramp)
+   * - internal energy
+     - energy drawn from VDD over each edge's window, less the leakage over the window, less
+       C_load VDD² on the edge where VDD charges the load
+   * - pin capacitance
+     - charge into the pin over each edge, over VDD, at the three fastest transitions; the
+       attribute is the fastest, the range spans the three. On slower edges the keeper of
+       tsz_hskeep_1 pulls D along and the charge is no longer a capacitance
+   * - leakage
+     - DC power of every source, per state
+
+The two hand checks in tests/unit/test_charlib.cpp hold these definitions to a buffer with 50 fF
+on its input and 40 fF on its inner node: the pin must show 50 fF within 10%, and a cycle's energy
+must lie between 0.9 and 1.25 times 40 fF VDD², with the larger share on the edge that charges
+the inner node.
+
+Tables use the kit's transition axis (0.0186 to 2.5074 ns, seven points) and a load axis of 0.001
+to 0.3 pF times the cell's drive, as the kit's cells of the same drive (tsz_pcdrv_4 to 1.2 pF).
+
+Static cells
+------------
+
+tsz_hskeep_1 and tsz_pcdrv_4 have one input and one output. They get a combinational arc with
+both delay and transition tables, internal energy on the output, pin capacitance and one leakage
+value per input level.
+
+Footed match line
+-----------------
+
+tsz_mlfoot4_1 gets the arcs and checks of doc/rules.rst (Timing arcs and checks):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - group
+     - content
+   * - MISS, ``rising_edge`` from CLK
+     - cell_rise and rise_transition, 7 by 7, at the slowest single-mismatch state
+   * - MISS, ``falling_edge`` from CLK
+     - cell_fall and fall_transition, 7 by 7, at the slowest single-mismatch state for precharge
+   * - MISS internal power, related to CLK
+     - evaluate (rise) and precharge (fall) energy at the same states
+   * - CLK internal power, when every bit matches
+     - the clock's own energy, 7 points
+   * - data pins, internal power when CLK is low
+     - the complements and branch nodes switching, 7 points per pin
+   * - data pins, ``setup_rising`` and ``hold_falling``
+     - rise and fall constraints, 3 by 3 (data transition by CLK transition at 0.0186, 0.51636
+       and 2.5074 ns)
+   * - CLK, ``min_pulse_width``
+     - fall constraint (the low width) at 0.0186, 0.51636, 1.263 and 2.5074 ns
+   * - leakage
+     - CLK low; CLK high with every bit matching; CLK high with one mismatch
+
+The slowest state of each CLK edge is found once per corner by a sweep over the eight
+single-mismatch states at 0.0966 ns and 0.0234 pF, and the whole table is filled at it. A test
+runs the sweep on two stand-in cells with a weaker branch in different bits and polarities, and
+each must come out slowest.
+
+Setup and hold follow the criteria of doc/rules.rst. Setup takes the larger of a change to a
+mismatch (delay at most 10% over its settled value) and a change to a match (MISS below 0.1 VDD
+until CLK falls). Hold is measured on a change to a mismatch after CLK falls. Every search brackets
+the threshold around the value of the previous table point and bisects to 2 ps, with at most 30
+runs. The MISS load is 10 fF and CLK stays high for 1 ns beyond its ramp. A hold run ends 1 ns
+after the data ramp has finished. A0 and B0 stand for their sides. Each other data pin is run at
+the middle point (0.51636 ns for both transitions) at the value of its side. Where it fails, its
+own value is searched, and the whole table of that check is raised by the excess, so that one
+table holds for the four pins of a side. report.txt names every such raise.
+
+The CLK low width is the time from CLK falling (50%) to PN reaching 0.95 VDD after an evaluate
+in which every bit mismatched.
+
+signoff's logic check is given vectors in which the data change only while CLK is low, so it
+simulates none of these constraints. tests/benches/check_constraints.py simulates each of them
+again at one point with decks of its own, and checks that the cell works at the value and is
+disturbed 30% short of it.
+
+Transient step
+--------------
+
+ngspice runs with method=gear, reltol=1e-3 and trtol=0.02, and the step is bounded by a maximum
+internal step. The tight truncation error lets the step grow in the quiet stretches of a run
+without losing the edges. On tsz_mlfoot4_1 at tt, with the fastest CLK and 1 fF, a 100 ps maximum
+step then stays within 0.6 ps of a 1 ps step, while trtol=0.15 needs 5 ps to stay within 1 ps and
+takes twice as long per run.
+
+The characteriser picks the coarsest of 100, 50, 20, 10, 5 and 2 ps whose delays and transitions
+stay within 1 ps of a run with a 1 ps maximum step, on the cell's main arc at four points: the
+smallest load with transitions of 0.0186, 0.3294 and 1.263 ns, and the largest load with 0.0186
+ns. It does this for every cell at every corner and writes the comparison to
+build/lib/CORNER/report.txt. One point is not enough: a study at the fastest point alone chose
+100 ps for tsz_pcdrv_4, and signoff's arcs check then found the falling transition 3 ps high (62.1
+against 59.0 ps) at 1.263 ns and 1 fF. The slowest transition (2.5074 ns) is left out of the
+study, because its 1 ps run alone takes about 15 s on the match line.

@@ -1,0 +1,1023 @@
+#include "charlib/characterise.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+
+namespace tarsize::charlib {
+
+using sim::Edge;
+using sim::MeasureError;
+using sim::Waveform;
+
+namespace {
+
+constexpr double ns = 1e-9, ps = 1e-12, pf = 1e-12;
+constexpr double full_ramp = 1 / 0.6;  // 20-80% transition to the whole straight ramp
+constexpr double start_time = 0.05 * ns;
+constexpr double miss_load = 10e-15;      // constraint and width runs
+constexpr double evaluate_hold = 1 * ns;  // CLK high beyond its ramp in constraint runs
+constexpr double settled_share = 0.02;    // of VDD, for "the output has settled"
+constexpr double quiet_share = 0.1;       // of VDD, the domino pass level
+constexpr int settle_tries = 4;
+// least time after an input ramp before the next edge, so that a domino cell's precharge starts
+// from the same evaluated state at every point
+constexpr double min_settle = 1 * ns;
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+// Boolean functions of the circuit description (~ & | ^ and parentheses)
+class Expression {
+  public:
+    explicit Expression(std::string text) : text_(std::move(text)) {}
+
+    bool eval(const std::map<std::string, bool> &values) const {
+        position_ = 0;
+        values_ = &values;
+        bool v = parse_or();
+        skip();
+        if (position_ != text_.size()) fail("unexpected text");
+        return v;
+    }
+
+    std::string liberty() const {
+        std::string out = text_;
+        std::replace(out.begin(), out.end(), '~', '!');
+        return out;
+    }
+
+  private:
+    void skip() const {
+        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_]))) ++position_;
+    }
+    [[noreturn]] void fail(const std::string &why) const {
+        throw std::runtime_error("function '" + text_ + "': " + why + " at " + std::to_string(position_));
+    }
+    bool parse_or() const {
+        bool v = parse_xor();
+        for (skip(); position_ < text_.size() && text_[position_] == '|'; skip()) {
+            ++position_;
+            v = parse_xor() || v;
+        }
+        return v;
+    }
+    bool parse_xor() const {
+        bool v = parse_and();
+        for (skip(); position_ < text_.size() && text_[position_] == '^'; skip()) {
+            ++position_;
+            v = parse_and() != v;
+        }
+        return v;
+    }
+    bool parse_and() const {
+        bool v = parse_unary();
+        for (skip(); position_ < text_.size() && text_[position_] == '&'; skip()) {
+            ++position_;
+            v = parse_unary() && v;
+        }
+        return v;
+    }
+    bool parse_unary() const {
+        skip();
+        if (position_ >= text_.size()) fail("missing operand");
+        char c = text_[position_];
+        if (c == '~' || c == '!') {
+            ++position_;
+            return !parse_unary();
+        }
+        if (c == '(') {
+            ++position_;
+            bool v = parse_or();
+            skip();
+            if (position_ >= text_.size() || text_[position_] != ')') fail("missing )");
+            ++position_;
+            return v;
+        }
+        std::size_t begin = position_;
+        while (position_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
+            ++position_;
+        if (begin == position_) fail("missing name");
+        auto found = values_->find(text_.substr(begin, position_ - begin));
+        if (found == values_->end()) fail("no value for " + text_.substr(begin, position_ - begin));
+        return found->second;
+    }
+
+    std::string text_;
+    mutable std::size_t position_ = 0;
+    mutable const std::map<std::string, bool> *values_ = nullptr;
+};
+
+// subcircuit ports in the order the extracted netlist gives them
+std::vector<std::string> subckt_ports(const fs::path &netlist, const std::string &cell) {
+    std::ifstream in(netlist);
+    if (!in) throw std::runtime_error(cell + ": netlist " + netlist.string() + " does not exist");
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        words >> keyword >> name;
+        if (lower(keyword) != ".subckt" || lower(name) != lower(cell)) continue;
+        std::vector<std::string> ports;
+        for (std::string port; words >> port;) ports.push_back(port);
+        return ports;
+    }
+    throw std::runtime_error(cell + ": no .subckt " + cell + " in " + netlist.string());
+}
+
+using Points = std::vector<std::pair<double, double>>;
+
+Points constant(double level) { return {{0, level}, {1, level}}; }
+
+// One deck per cell; runs alter its sources and load.
+class Bench {
+  public:
+    Bench(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root, const CellSpec &cell,
+          CellReport &report)
+        : session_(session), vdd_(corner.vdd), report_(report) {
+        std::vector<std::string> ports = subckt_ports(cell.netlist, cell.name);
+        std::vector<std::string> deck{"* tarsize characterise " + cell.name + " at " + corner.name};
+        for (const std::string &line : sim::model_lines(corner, pdk_root)) deck.push_back(line);
+        deck.push_back(".include \"" + fs::absolute(cell.netlist).string() + "\"");
+        std::string instance = "xdut";
+        for (const std::string &p : ports) instance += " " + lower(p);
+        deck.push_back(instance + " " + cell.name);
+        for (const circuit::Port &p : cell.ports) {
+            std::string node = lower(p.name);
+            if (p.direction == circuit::Direction::Power) deck.push_back("vvdd " + node + " 0 " + number(vdd_));
+            if (p.direction == circuit::Direction::Ground) deck.push_back("vvss " + node + " 0 0");
+            if (p.direction == circuit::Direction::Input) {
+                deck.push_back("v" + node + " " + node + " 0 pwl(0 0 1 0)");
+                inputs_[p.name] = constant(0);
+            }
+            if (p.direction == circuit::Direction::Output) deck.push_back("cload " + node + " 0 1f");
+        }
+        // A tight truncation error lets the step grow in quiet stretches without losing the edges.
+        deck.push_back(".option method=gear reltol=1e-3 trtol=0.02");
+        deck.push_back(".end");
+        session_.load(cell.name, deck);
+    }
+
+    double vdd() const { return vdd_; }
+    void set_step(double step) { step_ = step; }
+    double step() const { return step_; }
+
+    void level(const std::string &pin, bool high) { drive(pin, constant(high ? vdd_ : 0)); }
+    void drive(const std::string &pin, Points points) {
+        if (!inputs_.count(pin)) throw std::runtime_error("no input " + pin);
+        inputs_[pin] = std::move(points);
+    }
+    void load(double farad) { load_ = farad; }
+
+    // Returns the time the run really ended, which can fall a rounding short of `stop`.
+    double run(double stop) {
+        apply();
+        session_.command("alter cload = " + number(load_));
+        session_.tran(step_, stop);
+        ++report_.simulations;
+        return std::min(stop, session_.vector("v(vss)").time.back());
+    }
+
+    // supply power of a DC state, W
+    double leakage() {
+        apply();
+        session_.op();
+        ++report_.simulations;
+        double total = -vdd_ * session_.scalar("i(vvdd)");
+        for (const auto &[pin, points] : inputs_) total -= points.front().second * session_.scalar("i(v" + lower(pin) + ")");
+        return total;
+    }
+
+    Waveform v(const std::string &node) const { return session_.vector("v(" + lower(node) + ")"); }
+    Waveform source(const std::string &pin) const { return session_.vector("i(v" + lower(pin) + ")"); }
+
+    // energy from VDD over a window, J
+    double supply_energy(double t0, double t1) const {
+        Waveform current = session_.vector("i(vvdd)");
+        return -vdd_ * sim::integral(current, t0, t1, "energy from VDD");
+    }
+
+  private:
+    void apply() {
+        for (const auto &[pin, points] : inputs_) {
+            std::string values;
+            for (const auto &[t, v] : points) values += " " + number(t) + " " + number(v);
+            session_.command("alter @v" + lower(pin) + "[pwl] = [" + values + " ]");
+        }
+    }
+
+    sim::Session &session_;
+    double vdd_;
+    CellReport &report_;
+    double step_ = 1 * ps;
+    double load_ = 1e-15;
+    std::map<std::string, Points> inputs_;
+};
+
+// one input edge followed by the opposite one
+struct EdgeMeasure {
+    double delay = 0, transition = 0, energy = 0, charge = 0;
+};
+struct PairMeasure {
+    EdgeMeasure up, down;  // input rising, then falling
+};
+
+Points pulse(double t1, double t2, double ramp, double low, double high) {
+    return {{0, low}, {t1, low}, {t1 + ramp, high}, {t2, high}, {t2 + ramp, low}};
+}
+
+// The input rises at start_time and falls once the output has settled; `estimate` is the
+// output transition expected, and is updated. out_rises: the output's edge when the input
+// rises; switching = false measures an input whose output must stay put (passive energy).
+PairMeasure edge_pair(Bench &bench, const std::string &input, const std::string &output, bool out_rises,
+                      bool switching, double slew, double load, double leak_up, double leak_down, double &estimate,
+                      const std::string &what) {
+    double v = bench.vdd(), ramp = slew * ns * full_ramp;
+    bench.load(load * pf);
+    for (int attempt = 0; attempt < settle_tries; ++attempt) {
+        double window = ramp + std::max(5 * estimate + 0.1 * ns, min_settle);
+        double t1 = start_time, t2 = t1 + window, stop = t2 + window;
+        bench.drive(input, pulse(t1, t2, ramp, 0, v));
+        stop = bench.run(stop);
+
+        Waveform out = bench.v(output);
+        auto settled = [&](double t, bool high) {
+            double value = sim::value_at(out, t, what + ": settling of " + output);
+            return std::fabs(value - (high ? v : 0)) < settled_share * v;
+        };
+        bool ok = switching ? settled(t2, out_rises) && settled(stop, !out_rises)
+                            : sim::maximum(out, 0, stop, what) - sim::minimum(out, 0, stop, what) < quiet_share * v;
+        if (!ok) {
+            if (!switching)
+                throw MeasureError(what + ": " + output + " moves by more than 0.1 VDD while " + input + " toggles");
+            estimate *= 3;
+            continue;
+        }
+
+        Waveform in = bench.v(input);
+        Waveform current = bench.source(input);
+        PairMeasure m;
+        auto edge = [&](double from, double to, bool in_rises, EdgeMeasure &e, double leak) {
+            double t_in = sim::crossing(in, v / 2, in_rises ? Edge::Rise : Edge::Fall, from, what + ": " + input + " at 50%");
+            if (switching) {
+                bool rises = in_rises == out_rises;
+                Edge dir = rises ? Edge::Rise : Edge::Fall;
+                double t_out = sim::crossing(out, v / 2, dir, from, what + ": " + output + " at 50%");
+                double t20 = sim::crossing(out, 0.2 * v, dir, from, what + ": " + output + " at 20%");
+                double t80 = sim::crossing(out, 0.8 * v, dir, from, what + ": " + output + " at 80%");
+                e.delay = t_out - t_in;
+                e.transition = std::fabs(t80 - t20);
+                e.energy = bench.supply_energy(from, to) - leak * (to - from) - (rises ? load * pf * v * v : 0);
+            } else {
+                e.energy = bench.supply_energy(from, to) - leak * (to - from);
+            }
+            double charge = sim::integral(current, from, to, what + ": charge into " + input);
+            e.charge = in_rises ? -charge : charge;
+        };
+        edge(t1, t2, true, m.up, leak_up);
+        edge(t2, stop, false, m.down, leak_down);
+        if (switching) estimate = std::max({m.up.transition, m.down.transition, 10 * ps});
+        return m;
+    }
+    throw MeasureError(what + ": " + output + " did not settle within " + std::to_string(settle_tries) + " tries");
+}
+
+Table table(const std::string &v1, const std::vector<double> &i1, const std::string &v2, const std::vector<double> &i2) {
+    Table t;
+    t.variable_1 = v1;
+    t.variable_2 = v2;
+    t.index_1 = i1;
+    t.index_2 = i2;
+    t.values.assign(i1.size(), std::vector<double>(i2.empty() ? 1 : i2.size(), 0));
+    if (i2.empty()) t.values.assign(1, std::vector<double>(i1.size(), 0));
+    return t;
+}
+
+Table delay_table(const Axes &axes) {
+    return table("input_net_transition", axes.slews, "total_output_net_capacitance", axes.loads);
+}
+Table energy_table(const Axes &axes) {
+    return table("input_transition_time", axes.slews, "total_output_net_capacitance", axes.loads);
+}
+Table passive_table(const Axes &axes) { return table("input_transition_time", axes.slews, "", {}); }
+Table constraint_table(const Axes &axes) {
+    return table("constrained_pin_transition", axes.constraint_slews, "related_pin_transition", axes.constraint_slews);
+}
+
+// Charge over swing at the three fastest input transitions. On slower edges a keeper (tsz_hskeep_1's
+// D) has time to pull the pin along, and the charge from the driver no longer measures a capacitance.
+void capacitances(Pin &pin, const std::vector<double> &rise, const std::vector<double> &fall, double v) {
+    auto farads = [v](double q) { return q / v / pf; };
+    std::size_t fast = std::min<std::size_t>(3, std::min(rise.size(), fall.size()));
+    if (fast == 0) throw std::runtime_error(pin.name + ": no charge measured");
+    auto [rmin, rmax] = std::minmax_element(rise.begin(), rise.begin() + fast);
+    auto [fmin, fmax] = std::minmax_element(fall.begin(), fall.begin() + fast);
+    pin.rise_capacitance = farads(rise.front());
+    pin.fall_capacitance = farads(fall.front());
+    pin.rise_capacitance_range = {farads(*rmin), farads(*rmax)};
+    pin.fall_capacitance_range = {farads(*fmin), farads(*fmax)};
+    pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2;
+}
+
+// The coarsest maximum step whose delays and transitions stay within 1 ps of a 1 ps step, at
+// four points of the main arc: the fastest, a middle and a slow input transition with the
+// smallest load, and the fastest with the largest. The fastest point alone is not enough: with a
+// slow input edge the error control lets the step grow, and a 100 ps step put tsz_pcdrv_4's
+// falling transition 3 ps high at 1.263 ns and 1 fF. The slowest transition is left out because
+// its 1 ps run alone takes about 15 s on the match line.
+void choose_step(Bench &bench, CellReport &report, const Axes &axes, double &estimate,
+                 const std::function<PairMeasure(std::size_t, std::size_t)> &measure) {
+    const std::vector<double> candidates{100 * ps, 50 * ps, 20 * ps, 10 * ps, 5 * ps, 2 * ps};
+    const std::vector<std::pair<std::size_t, std::size_t>> points{{0, 0}, {3, 0}, {5, 0}, {0, axes.loads.size() - 1}};
+
+    // every step sees the same windows, because the precharge delay depends on how long CLK was high
+    bench.set_step(1 * ps);
+    std::vector<PairMeasure> reference;
+    std::vector<double> estimates;
+    for (auto [i, j] : points) {
+        estimates.push_back(estimate);
+        reference.push_back(measure(i, j));
+    }
+    for (double step : candidates) {
+        bench.set_step(step);
+        double worst = 0;
+        std::size_t at = 0;
+        for (std::size_t k = 0; k < points.size() && worst <= 1 * ps; ++k) {
+            estimate = estimates[k];
+            PairMeasure m = measure(points[k].first, points[k].second);
+            const PairMeasure &r = reference[k];
+            double error = std::max({std::fabs(m.up.delay - r.up.delay), std::fabs(m.down.delay - r.down.delay),
+                                     std::fabs(m.up.transition - r.up.transition),
+                                     std::fabs(m.down.transition - r.down.transition)});
+            if (error > worst) {
+                worst = error;
+                at = k;
+            }
+        }
+        char line[160];
+        std::snprintf(line, sizeof line, "step %.0f ps: largest difference from 1 ps %.3f ps, at %.4g ns and %.4g pF",
+                      step / ps, worst / ps, axes.slews[points[at].first], axes.loads[points[at].second]);
+        report.step_lines.push_back(line);
+        if (worst <= 1 * ps) {
+            report.step = step;
+            estimate = estimates.front();
+            return;
+        }
+    }
+    report.step = 1 * ps;
+    bench.set_step(report.step);
+    estimate = estimates.front();
+}
+
+double to_ns(double s) { return s / ns; }
+double to_pj(double j) { return j / pf; }  // 1 V * 1 pF
+double to_pw(double w) { return w / 1e-12; }
+
+}  // namespace
+
+std::string CompareState::text(int bits) const {
+    std::string a_text, b_text;
+    for (int i = bits - 1; i >= 0; --i) {
+        a_text += (a >> i & 1) ? '1' : '0';
+        b_text += (b >> i & 1) ? '1' : '0';
+    }
+    return "A=" + a_text + " B=" + b_text;
+}
+
+Axes axes_for(const std::string &cell) {
+    Axes axes;
+    int drive = 1;
+    std::size_t underscore = cell.rfind('_');
+    if (underscore != std::string::npos) drive = std::max(1, std::atoi(cell.c_str() + underscore + 1));
+    for (double load : {0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3})
+        axes.loads.push_back(load == 0.001 ? load : load * drive);
+    return axes;
+}
+
+std::size_t slowest(const std::vector<double> &delays, const std::string &what) {
+    if (delays.empty()) throw std::runtime_error(what + ": no state to choose from");
+    std::size_t worst = 0;
+    for (std::size_t i = 0; i < delays.size(); ++i) {
+        if (!std::isfinite(delays[i])) throw std::runtime_error(what + ": delay of state " + std::to_string(i) + " is not a number");
+        if (delays[i] > delays[worst]) worst = i;
+    }
+    return worst;
+}
+
+double threshold(const std::function<bool(double)> &passes, double guess, double width, double resolution, int limit,
+                 const std::string &what) {
+    int trials = 0;
+    auto trial = [&](double x) {
+        if (++trials > limit) throw MeasureError(what + ": no threshold within " + std::to_string(limit) + " runs");
+        return passes(x);
+    };
+    double lo = guess - width, hi = guess + width, step = width;
+    while (!trial(hi)) {
+        lo = hi;
+        step *= 2;
+        hi += step;
+    }
+    step = width;
+    while (trial(lo)) {
+        hi = lo;
+        step *= 2;
+        lo -= step;
+    }
+    while (hi - lo > resolution) {
+        double mid = (lo + hi) / 2;
+        if (trial(mid)) hi = mid;
+        else lo = mid;
+    }
+    return hi;
+}
+
+Characteriser::Characteriser(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root)
+    : session_(session), corner_(corner), pdk_root_(pdk_root) {}
+
+namespace {
+
+// static cells: one input, one output
+Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report) {
+    std::string input, output = spec.output;
+    for (const circuit::Port &p : spec.ports)
+        if (p.direction == circuit::Direction::Input) {
+            if (!input.empty()) throw std::runtime_error(spec.name + ": a static cell has one input");
+            input = p.name;
+        }
+    Expression function(spec.function);
+    bool low = function.eval({{input, false}}), high = function.eval({{input, true}});
+    if (low == high) throw std::runtime_error(spec.name + ": output does not follow " + input);
+    bool positive = high;
+    double v = bench.vdd();
+
+    // leakage
+    Cell cell;
+    cell.name = spec.name;
+    cell.area = spec.area;
+    std::map<bool, double> leak;
+    for (bool state : {false, true}) {
+        bench.level(input, state);
+        leak[state] = bench.leakage();
+        cell.leakages.push_back({state ? input : "!" + input, to_pw(leak[state])});
+    }
+    cell.leakage = (cell.leakages[0].value + cell.leakages[1].value) / 2;
+
+    double estimate = 0.1 * ns;
+    auto point = [&](std::size_t i, std::size_t j, const std::string &what) {
+        return edge_pair(bench, input, output, positive, true, axes.slews[i], axes.loads[j], leak[true], leak[false],
+                         estimate, what);
+    };
+    choose_step(bench, report, axes, estimate,
+                [&](std::size_t i, std::size_t j) { return point(i, j, spec.name + " step study"); });
+
+    Table rise_delay = delay_table(axes), rise_slew = rise_delay, fall_delay = rise_delay, fall_slew = rise_delay;
+    Table rise_energy = energy_table(axes), fall_energy = rise_energy;
+    std::vector<double> up_charge, down_charge;
+    for (std::size_t j = 0; j < axes.loads.size(); ++j) {
+        double row_estimate = estimate;
+        for (std::size_t i = 0; i < axes.slews.size(); ++i) {
+            char what[96];
+            std::snprintf(what, sizeof what, "%s %s to %s at %.4g ns, %.4g pF", spec.name.c_str(), input.c_str(),
+                          output.c_str(), axes.slews[i], axes.loads[j]);
+            PairMeasure m = point(i, j, what);
+            if (i == 0) row_estimate = estimate * (j + 1 < axes.loads.size() ? axes.loads[j + 1] / axes.loads[j] : 1);
+            const EdgeMeasure &rise = positive ? m.up : m.down, &fall = positive ? m.down : m.up;
+            rise_delay.values[i][j] = to_ns(rise.delay);
+            rise_slew.values[i][j] = to_ns(rise.transition);
+            fall_delay.values[i][j] = to_ns(fall.delay);
+            fall_slew.values[i][j] = to_ns(fall.transition);
+            rise_energy.values[i][j] = to_pj(rise.energy);
+            fall_energy.values[i][j] = to_pj(fall.energy);
+            if (j == 0) {
+                up_charge.push_back(m.up.charge);
+                down_charge.push_back(m.down.charge);
+            }
+        }
+        estimate = row_estimate;
+    }
+
+    Pin in;
+    in.name = input;
+    in.direction = "input";
+    in.max_transition = axes.slews.back();
+    capacitances(in, up_charge, down_charge, v);
+
+    Pin out;
+    out.name = output;
+    out.direction = "output";
+    out.function = function.liberty();
+    out.max_capacitance = axes.loads.back();
+    Timing arc;
+    arc.related_pin = input;
+    arc.timing_type = "combinational";
+    arc.timing_sense = positive ? "positive_unate" : "negative_unate";
+    arc.tables = {{"cell_rise", rise_delay}, {"rise_transition", rise_slew}, {"cell_fall", fall_delay}, {"fall_transition", fall_slew}};
+    out.timing.push_back(arc);
+    Power power;
+    power.related_pin = input;
+    power.tables = {{"rise_power", rise_energy}, {"fall_power", fall_energy}};
+    out.power.push_back(power);
+
+    cell.pins = {in, out};
+    return cell;
+}
+
+// footed match lines: data pins A0.. and B0.., CLK, MISS
+class Footed {
+  public:
+    Footed(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report)
+        : bench_(bench), spec_(spec), axes_(axes), report_(report), v_(bench.vdd()) {
+        for (const circuit::Port &p : spec.ports)
+            if (p.direction == circuit::Direction::Input && p.name[0] == 'A') ++bits_;
+        if (bits_ == 0) throw std::runtime_error(spec.name + ": no data pins");
+    }
+
+    Cell run();
+
+    // The transient step, then the slowest single-mismatch state of each CLK edge at one point.
+    std::pair<CompareState, CompareState> sweep(double step = 0) {
+        CompareState first{1, 0};
+        if (step > 0) {
+            bench_.set_step(step);
+            report_.step = step;
+        } else {
+            choose_step(bench_, report_, axes_, estimate_,
+                        [&](std::size_t i, std::size_t j) { return clock_pair(first, i, j, spec_.name + " step study"); });
+        }
+        mark("step study");
+        std::vector<CompareState> singles;
+        for (int i = 0; i < bits_; ++i) {
+            singles.push_back({1u << i, 0});
+            singles.push_back({0, 1u << i});
+        }
+        std::vector<double> evaluate, precharge;
+        for (const CompareState &s : singles) {
+            PairMeasure m = clock_pair(s, 1, 1, point_text(s, axes_.slews[1], axes_.loads[1]));
+            evaluate.push_back(m.up.delay);
+            precharge.push_back(m.down.delay);
+            char line[128];
+            std::snprintf(line, sizeof line, "%s: evaluate %.1f ps, precharge %.1f ps", s.text(bits_).c_str(),
+                          m.up.delay / ps, m.down.delay / ps);
+            report_.notes.push_back(line);
+        }
+        CompareState rise = singles[slowest(evaluate, spec_.name + " evaluate")];
+        CompareState fall = singles[slowest(precharge, spec_.name + " precharge")];
+        report_.notes.push_back("slowest evaluate state " + rise.text(bits_) + ", slowest precharge state " +
+                                fall.text(bits_));
+        mark("state sweep");
+        return {rise, fall};
+    }
+
+  private:
+    std::string a(int i) const { return "A" + std::to_string(i); }
+    std::string b(int i) const { return "B" + std::to_string(i); }
+    void data(const CompareState &s) {
+        for (int i = 0; i < bits_; ++i) {
+            bench_.level(a(i), s.a >> i & 1);
+            bench_.level(b(i), s.b >> i & 1);
+        }
+    }
+    std::string when_match() const {
+        std::string text;
+        for (int i = 0; i < bits_; ++i) text += (i ? "&!(" : "!(") + a(i) + "^" + b(i) + ")";
+        return text;
+    }
+    // DC power of a data state with CLK at a level, kept per state; the energies take off the
+    // leakage of the state each window settles in, which at fs_hot is tens of nW
+    double leak_at(const CompareState &s, bool clk) {
+        std::string key = s.text(bits_) + (clk ? " CLK=1" : " CLK=0");
+        auto found = leaks_.find(key);
+        if (found != leaks_.end()) return found->second;
+        data(s);
+        bench_.level("CLK", clk);
+        return leaks_[key] = bench_.leakage();
+    }
+    PairMeasure clock_pair(const CompareState &s, std::size_t i, std::size_t j, const std::string &what) {
+        double up = leak_at(s, true), down = leak_at(s, false);
+        data(s);
+        return edge_pair(bench_, "CLK", spec_.output, true, true, axes_.slews[i], axes_.loads[j], up, down, estimate_,
+                         what);
+    }
+    std::string point_text(const CompareState &s, double slew, double load) const {
+        char text[96];
+        std::snprintf(text, sizeof text, " (%s, %.4g ns, %.4g pF)", s.text(bits_).c_str(), slew, load);
+        return spec_.name + text;
+    }
+
+    // a constraint run: CLK pulse, one data edge at a given offset; true when the cell works
+    struct DataChange {
+        std::string pin;
+        std::string partner;
+        bool rising = true;
+        bool partner_high = false;
+        double data_slew = 0, clk_slew = 0;
+    };
+    bool mismatch_after(const DataChange &c) const { return c.rising != c.partner_high; }
+    double settled_delay(const DataChange &c);
+    bool setup_works(const DataChange &c, double setup);
+    bool hold_works(const DataChange &c, double hold);
+    double recovery(double clk_slew);
+
+    // where the time goes, phase by phase
+    void mark(const std::string &phase) {
+        auto now = std::chrono::steady_clock::now();
+        char line[128];
+        std::snprintf(line, sizeof line, "%s: %.0f s, %d simulations", phase.c_str(),
+                      std::chrono::duration<double>(now - mark_time_).count(), report_.simulations - mark_count_);
+        report_.notes.push_back(line);
+        mark_time_ = now;
+        mark_count_ = report_.simulations;
+    }
+
+    Bench &bench_;
+    const CellSpec &spec_;
+    const Axes &axes_;
+    CellReport &report_;
+    std::chrono::steady_clock::time_point mark_time_ = std::chrono::steady_clock::now();
+    int mark_count_ = 0;
+    double v_;
+    int bits_ = 0;
+    double estimate_ = 0.1 * ns;
+    double leak_precharge_ = 0, leak_match_ = 0, leak_mismatch_ = 0;
+    std::map<std::string, double> leaks_;
+    std::map<std::string, double> settled_;
+};
+
+double Footed::settled_delay(const DataChange &c) {
+    char key[128];
+    std::snprintf(key, sizeof key, "%s%d%d%g", c.pin.c_str(), c.rising, c.partner_high, c.clk_slew);
+    auto found = settled_.find(key);
+    if (found != settled_.end()) return found->second;
+
+    double clk_ramp = c.clk_slew * ns * full_ramp;
+    data({});
+    bench_.level(c.pin, c.rising);
+    bench_.level(c.partner, c.partner_high);
+    double t_clk = start_time + clk_ramp / 2;
+    bench_.drive("CLK", pulse(start_time, t_clk + evaluate_hold + clk_ramp / 2, clk_ramp, 0, v_));
+    bench_.load(miss_load);
+    bench_.run(t_clk + evaluate_hold);
+    double t_miss = sim::crossing(bench_.v(spec_.output), v_ / 2, Edge::Rise, start_time,
+                                  spec_.name + ": settled CLK to MISS delay for " + c.pin);
+    return settled_[key] = t_miss - t_clk;
+}
+
+bool Footed::setup_works(const DataChange &c, double setup) {
+    double clk_ramp = c.clk_slew * ns * full_ramp, data_ramp = c.data_slew * ns * full_ramp;
+    double t_clk = start_time + std::max(clk_ramp / 2, setup + data_ramp / 2) + 0.05 * ns;
+    double t_data = t_clk - setup;
+    double t_fall = t_clk + evaluate_hold + clk_ramp;
+    bool make = mismatch_after(c);
+    double limit = make ? 1.10 * settled_delay(c) : 0;
+
+    data({});
+    bench_.level(c.partner, c.partner_high);
+    bench_.drive(c.pin, c.rising ? Points{{0, 0}, {t_data - data_ramp / 2, 0}, {t_data + data_ramp / 2, v_}}
+                                 : Points{{0, v_}, {t_data - data_ramp / 2, v_}, {t_data + data_ramp / 2, 0}});
+    bench_.drive("CLK", pulse(t_clk - clk_ramp / 2, t_fall - clk_ramp / 2, clk_ramp, 0, v_));
+    bench_.load(miss_load);
+    if (make) {
+        bench_.run(t_clk + limit + 0.02 * ns);
+        Waveform miss = bench_.v(spec_.output);
+        try {
+            return sim::crossing(miss, v_ / 2, Edge::Rise, t_clk - clk_ramp / 2, "setup") - t_clk <= limit;
+        } catch (const MeasureError &) {
+            return false;
+        }
+    }
+    double end = bench_.run(t_fall);
+    return sim::maximum(bench_.v(spec_.output), t_clk, end, spec_.name + ": MISS during evaluate") < quiet_share * v_;
+}
+
+bool Footed::hold_works(const DataChange &c, double hold) {
+    double clk_ramp = c.clk_slew * ns * full_ramp, data_ramp = c.data_slew * ns * full_ramp;
+    // CLK moves later as the hold shrinks, so that a slow data ramp still starts after t = 0
+    double t_clk = start_time + std::max(clk_ramp / 2, data_ramp / 2 - evaluate_hold - clk_ramp - hold) + 0.05 * ns;
+    double t_fall = t_clk + evaluate_hold + clk_ramp;
+    double t_data = t_fall + hold;
+    double stop = t_data + data_ramp / 2 + evaluate_hold;
+
+    data({});
+    bench_.level(c.partner, c.partner_high);
+    bench_.drive(c.pin, c.rising ? Points{{0, 0}, {t_data - data_ramp / 2, 0}, {t_data + data_ramp / 2, v_}}
+                                 : Points{{0, v_}, {t_data - data_ramp / 2, v_}, {t_data + data_ramp / 2, 0}});
+    bench_.drive("CLK", pulse(t_clk - clk_ramp / 2, t_fall - clk_ramp / 2, clk_ramp, 0, v_));
+    bench_.load(miss_load);
+    double end = bench_.run(stop);
+    return sim::maximum(bench_.v(spec_.output), t_clk, end, spec_.name + ": MISS after a late data change") <
+           quiet_share * v_;
+}
+
+double Footed::recovery(double clk_slew) {
+    double clk_ramp = clk_slew * ns * full_ramp;
+    CompareState all{(1u << bits_) - 1, 0};
+    data(all);
+    double t_clk = start_time + clk_ramp / 2;
+    double t_fall = t_clk + 1 * ns + clk_ramp;
+    bench_.drive("CLK", pulse(start_time, t_fall - clk_ramp / 2, clk_ramp, 0, v_));
+    bench_.load(miss_load);
+    bench_.run(t_fall + clk_ramp + 2 * ns);
+    std::string what = point_text(all, clk_slew, miss_load / pf) + ": PN back to 0.95 VDD";
+    double t_pn = sim::crossing(bench_.v("xdut.pn"), 0.95 * v_, Edge::Rise, t_fall, what);
+    return t_pn - t_fall;
+}
+
+Cell Footed::run() {
+    Cell cell;
+    cell.name = spec_.name;
+    cell.area = spec_.area;
+
+    // leakage: precharge, evaluate with a match, evaluate with one mismatch
+    leak_precharge_ = leak_at({}, false);
+    leak_match_ = leak_at({}, true);
+    leak_mismatch_ = leak_at({1, 0}, true);
+    std::string match = when_match();
+    cell.leakages = {{"!CLK", to_pw(leak_precharge_)}, {"CLK&" + match, to_pw(leak_match_)},
+                     {"CLK&!(" + match + ")", to_pw(leak_mismatch_)}};
+    cell.leakage = (cell.leakages[0].value + cell.leakages[1].value + cell.leakages[2].value) / 3;
+
+    auto [rise_state, fall_state] = sweep();
+
+    // CLK to MISS tables
+    Table rise_delay = delay_table(axes_), rise_slew = rise_delay, fall_delay = rise_delay, fall_slew = rise_delay;
+    Table rise_energy = energy_table(axes_), fall_energy = rise_energy;
+    std::vector<double> up_charge, down_charge;
+    for (std::size_t j = 0; j < axes_.loads.size(); ++j) {
+        double row_estimate = estimate_;
+        for (std::size_t i = 0; i < axes_.slews.size(); ++i) {
+            PairMeasure up = clock_pair(rise_state, i, j, point_text(rise_state, axes_.slews[i], axes_.loads[j]));
+            if (i == 0) row_estimate = estimate_ * (j + 1 < axes_.loads.size() ? axes_.loads[j + 1] / axes_.loads[j] : 1);
+            PairMeasure down = up;
+            if (fall_state.a != rise_state.a || fall_state.b != rise_state.b)
+                down = clock_pair(fall_state, i, j, point_text(fall_state, axes_.slews[i], axes_.loads[j]));
+            rise_delay.values[i][j] = to_ns(up.up.delay);
+            rise_slew.values[i][j] = to_ns(up.up.transition);
+            rise_energy.values[i][j] = to_pj(up.up.energy);
+            fall_delay.values[i][j] = to_ns(down.down.delay);
+            fall_slew.values[i][j] = to_ns(down.down.transition);
+            fall_energy.values[i][j] = to_pj(down.down.energy);
+            if (j == 0) {
+                up_charge.push_back(up.up.charge);
+                down_charge.push_back(down.down.charge);
+            }
+        }
+        estimate_ = row_estimate;
+    }
+
+    mark("CLK to MISS tables");
+
+    // CLK with a match: its own energy
+    Table clk_rise_energy = passive_table(axes_), clk_fall_energy = clk_rise_energy;
+    for (std::size_t i = 0; i < axes_.slews.size(); ++i) {
+        data({});
+        double quiet = 0.1 * ns;
+        PairMeasure m = edge_pair(bench_, "CLK", spec_.output, true, false, axes_.slews[i], axes_.loads[0], leak_match_,
+                                  leak_precharge_, quiet, point_text({}, axes_.slews[i], axes_.loads[0]) + " CLK energy");
+        clk_rise_energy.values[0][i] = to_pj(m.up.energy);
+        clk_fall_energy.values[0][i] = to_pj(m.down.energy);
+    }
+
+    // data pins while CLK is low
+    std::map<std::string, Pin> pins;
+    for (const circuit::Port &p : spec_.ports) {
+        if (p.direction != circuit::Direction::Input || p.name == "CLK") continue;
+        Pin pin;
+        pin.name = p.name;
+        pin.direction = "input";
+        pin.max_transition = axes_.slews.back();
+        Table rise = passive_table(axes_), fall = rise;
+        std::vector<double> up, down;
+        int bit = std::stoi(p.name.substr(1));
+        CompareState high = p.name[0] == 'A' ? CompareState{1u << bit, 0} : CompareState{0, 1u << bit};
+        double leak_high = leak_at(high, false);
+        for (std::size_t i = 0; i < axes_.slews.size(); ++i) {
+            data({});
+            bench_.level("CLK", false);
+            double quiet = 0.1 * ns;
+            PairMeasure m = edge_pair(bench_, p.name, spec_.output, true, false, axes_.slews[i], axes_.loads[0],
+                                      leak_high, leak_precharge_, quiet,
+                                      point_text({}, axes_.slews[i], axes_.loads[0]) + " " + p.name + " energy");
+            rise.values[0][i] = to_pj(m.up.energy);
+            fall.values[0][i] = to_pj(m.down.energy);
+            up.push_back(m.up.charge);
+            down.push_back(m.down.charge);
+        }
+        capacitances(pin, up, down, v_);
+        Power power;
+        power.when = "!CLK";
+        power.tables = {{"rise_power", rise}, {"fall_power", fall}};
+        pin.power.push_back(power);
+        pins[p.name] = pin;
+    }
+
+    mark("input energy and capacitance");
+
+    // setup and hold: 3 by 3 for A0 and B0, one point for the other pins of each side
+    const auto &cs = axes_.constraint_slews;
+    struct Group {
+        std::string type;
+        Table rise, fall;
+    };
+    // Each search starts from a guess extrapolated from the points already measured. Setup
+    // searches the side state that bound at the last point and only checks the other one at
+    // its value, searching it too when it fails there.
+    auto measure_class = [&](int bit, bool a_side) {
+        std::string pin = a_side ? a(bit) : b(bit), partner = a_side ? b(bit) : a(bit);
+        Group setup{"setup_rising", constraint_table(axes_), constraint_table(axes_)};
+        Group hold{"hold_falling", constraint_table(axes_), constraint_table(axes_)};
+        std::map<std::string, std::vector<std::vector<double>>> found;
+        auto guess = [&](const std::string &key, std::size_t i, std::size_t j, double fallback) {
+            auto &v = found[key];
+            if (v.empty()) v.assign(cs.size(), std::vector<double>(cs.size(), std::nan("")));
+            auto known = [&](std::size_t a, std::size_t b) { return std::isfinite(v[a][b]); };
+            if (i > 0 && j > 0 && known(i, j - 1) && known(i - 1, j) && known(i - 1, j - 1))
+                return v[i][j - 1] + v[i - 1][j] - v[i - 1][j - 1];
+            if (j > 0 && known(i, j - 1)) return v[i][j - 1];
+            if (i > 0 && known(i - 1, j)) return v[i - 1][j];
+            for (const auto &row : v)
+                for (double x : row)
+                    if (std::isfinite(x)) return x;
+            return fallback;
+        };
+        auto search = [&](const std::string &key, std::size_t i, std::size_t j, double fallback,
+                          const std::function<bool(double)> &works, const std::string &what) {
+            double value = threshold(works, guess(key, i, j, fallback), 8 * ps, 2 * ps, 30, what);
+            found[key][i][j] = value;
+            return value;
+        };
+        std::map<bool, bool> binding{{true, false}, {false, false}};  // partner level that bound last
+        for (std::size_t i = 0; i < cs.size(); ++i)
+            for (std::size_t j = 0; j < cs.size(); ++j) {
+                for (bool rising : {true, false}) {
+                    auto setup_text = [&](bool partner_high) {
+                        char what[160];
+                        std::snprintf(what, sizeof what, "%s setup of %s %s with %s=%d at %.4g/%.4g ns",
+                                      spec_.name.c_str(), pin.c_str(), rising ? "rising" : "falling", partner.c_str(),
+                                      partner_high, cs[i], cs[j]);
+                        return std::string(what);
+                    };
+                    auto key = [&](bool partner_high) {
+                        return std::string("s") + (rising ? "r" : "f") + (partner_high ? "1" : "0");
+                    };
+                    bool first = binding[rising];
+                    DataChange c1{pin, partner, rising, first, cs[i], cs[j]};
+                    DataChange c2{pin, partner, rising, !first, cs[i], cs[j]};
+                    double value = search(key(first), i, j, 0.05 * ns, [&](double x) { return setup_works(c1, x); },
+                                          setup_text(first));
+                    if (!setup_works(c2, value)) {
+                        double other = search(key(!first), i, j, value, [&](double x) { return setup_works(c2, x); },
+                                              setup_text(!first));
+                        if (other > value) {
+                            value = other;
+                            binding[rising] = !first;
+                        }
+                    }
+                    (rising ? setup.rise : setup.fall).values[i][j] = to_ns(value);
+
+                    // only a change to a mismatch can disturb after CLK falls
+                    DataChange c{pin, partner, rising, !rising, cs[i], cs[j]};
+                    char what[160];
+                    std::snprintf(what, sizeof what, "%s hold of %s %s at %.4g/%.4g ns", spec_.name.c_str(), pin.c_str(),
+                                  rising ? "rising" : "falling", cs[i], cs[j]);
+                    double held = search(std::string("h") + (rising ? "r" : "f"), i, j, 0,
+                                         [&](double h) { return hold_works(c, h); }, what);
+                    (rising ? hold.rise : hold.fall).values[i][j] = to_ns(held);
+                }
+            }
+        return std::make_pair(setup, hold);
+    };
+    // Another pin of the side runs at the side's value; where it fails, its own value is found
+    // and the whole table of that check moves up by the excess, so that it holds for every pin.
+    auto check_pin = [&](int bit, bool a_side, std::pair<Group, Group> &groups) {
+        std::string pin = a_side ? a(bit) : b(bit), partner = a_side ? b(bit) : a(bit);
+        auto cover = [&](Table &t, const std::function<bool(double)> &works, const std::string &what) {
+            double value = t.values[1][1] * ns;
+            if (works(value)) return;
+            double own = threshold(works, value, 5 * ps, 1 * ps, 30, what);
+            for (auto &row : t.values)
+                for (double &entry : row) entry += to_ns(own - value);
+            char line[160];
+            std::snprintf(line, sizeof line, "%s needs %.4f ns against %.4f ns, so its side's table moves up by %.1f ps",
+                          what.c_str(), to_ns(own), to_ns(value), (own - value) / ps);
+            report_.notes.push_back(line);
+        };
+        for (bool rising : {true, false}) {
+            const char *edge = rising ? " rising" : " falling";
+            for (bool partner_high : {false, true}) {
+                DataChange c{pin, partner, rising, partner_high, cs[1], cs[1]};
+                cover(rising ? groups.first.rise : groups.first.fall, [&](double x) { return setup_works(c, x); },
+                      spec_.name + " setup of " + pin + edge + " with " + partner + "=" + std::to_string(partner_high));
+            }
+            DataChange c{pin, partner, rising, !rising, cs[1], cs[1]};
+            cover(rising ? groups.second.rise : groups.second.fall, [&](double x) { return hold_works(c, x); },
+                  spec_.name + " hold of " + pin + edge);
+        }
+    };
+    for (bool a_side : {true, false}) {
+        auto groups = measure_class(0, a_side);
+        for (int bit = 1; bit < bits_; ++bit) check_pin(bit, a_side, groups);
+        for (int bit = 0; bit < bits_; ++bit) {
+            Pin &pin = pins[a_side ? a(bit) : b(bit)];
+            for (const Group *g : {&groups.first, &groups.second}) {
+                Timing t;
+                t.related_pin = "CLK";
+                t.timing_type = g->type;
+                t.tables = {{"rise_constraint", g->rise}, {"fall_constraint", g->fall}};
+                pin.timing.push_back(t);
+            }
+        }
+    }
+
+    mark("setup and hold");
+
+    // CLK low width from the recovery of PN after every bit mismatched
+    Table width = table("constrained_pin_transition", axes_.width_slews, "", {});
+    for (std::size_t i = 0; i < axes_.width_slews.size(); ++i) width.values[0][i] = to_ns(recovery(axes_.width_slews[i]));
+    mark("CLK low width");
+
+    // pins
+    for (const circuit::Port &p : spec_.ports) {
+        if (p.direction != circuit::Direction::Input || p.name == "CLK") continue;
+        cell.pins.push_back(pins[p.name]);
+    }
+    Pin clk;
+    clk.name = "CLK";
+    clk.direction = "input";
+    clk.clock = true;
+    clk.max_transition = axes_.slews.back();
+    capacitances(clk, up_charge, down_charge, v_);
+    Timing pulse_width;
+    pulse_width.related_pin = "CLK";
+    pulse_width.timing_type = "min_pulse_width";
+    pulse_width.tables = {{"fall_constraint", width}};
+    clk.timing.push_back(pulse_width);
+    Power clk_power;
+    clk_power.when = match;
+    clk_power.tables = {{"rise_power", clk_rise_energy}, {"fall_power", clk_fall_energy}};
+    clk.power.push_back(clk_power);
+    cell.pins.push_back(clk);
+
+    Pin miss;
+    miss.name = spec_.output;
+    miss.direction = "output";
+    miss.function = Expression(spec_.function).liberty();
+    miss.max_capacitance = axes_.loads.back();
+    Timing evaluate_arc, precharge_arc;
+    evaluate_arc.related_pin = precharge_arc.related_pin = "CLK";
+    evaluate_arc.timing_sense = precharge_arc.timing_sense = "non_unate";
+    evaluate_arc.timing_type = "rising_edge";
+    evaluate_arc.tables = {{"cell_rise", rise_delay}, {"rise_transition", rise_slew}};
+    precharge_arc.timing_type = "falling_edge";
+    precharge_arc.tables = {{"cell_fall", fall_delay}, {"fall_transition", fall_slew}};
+    miss.timing = {evaluate_arc, precharge_arc};
+    Power miss_power;
+    miss_power.related_pin = "CLK";
+    miss_power.tables = {{"rise_power", rise_energy}, {"fall_power", fall_energy}};
+    miss.power.push_back(miss_power);
+    cell.pins.push_back(miss);
+    return cell;
+}
+
+bool footed(const CellSpec &spec) {
+    bool clock = false;
+    for (const circuit::Port &p : spec.ports) clock = clock || p.name == "CLK";
+    return clock;
+}
+
+}  // namespace
+
+std::pair<CompareState, CompareState> Characteriser::slowest_states(const CellSpec &spec, CellReport &report,
+                                                                    double step) {
+    report = CellReport{};
+    report.cell = spec.name;
+    if (!footed(spec)) throw std::runtime_error(spec.name + " has no CLK");
+    Bench bench(session_, corner_, pdk_root_, spec, report);
+    Axes axes = axes_for(spec.name);
+    return Footed(bench, spec, axes, report).sweep(step);
+}
+
+Cell Characteriser::run(const CellSpec &spec, CellReport &report) {
+    auto start = std::chrono::steady_clock::now();
+    report = CellReport{};
+    report.cell = spec.name;
+    Bench bench(session_, corner_, pdk_root_, spec, report);
+    Axes axes = axes_for(spec.name);
+    Cell cell = footed(spec) ? Footed(bench, spec, axes, report).run() : static_cell(bench, spec, axes, report);
+    report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return cell;
+}
+
+}  // namespace tarsize::charlib

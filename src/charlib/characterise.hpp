@@ -1,0 +1,79 @@
+#pragma once
+
+#include <filesystem>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "charlib/liberty.hpp"
+#include "circuit/circuit.hpp"
+#include "sim/corner.hpp"
+#include "sim/ngspice.hpp"
+
+namespace tarsize::charlib {
+
+namespace fs = std::filesystem;
+
+// What the characteriser takes from a cell's generator.
+struct CellSpec {
+    std::string name;
+    std::vector<circuit::Port> ports;
+    std::string output;
+    std::string function;  // Verilog syntax, as in the circuit description
+    double area = 0;       // um2, the drawn boundary
+    fs::path netlist;      // the extracted netlist that signoff simulates
+};
+
+// Table axes in ns and pF. The delay axes are the kit's; the load axis reaches 0.3 pF times the
+// drive strength, as in sg13g2_stdcell.
+struct Axes {
+    std::vector<double> slews{0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074};
+    std::vector<double> loads;
+    std::vector<double> constraint_slews{0.0186, 0.51636, 2.5074};
+    std::vector<double> width_slews{0.0186, 0.51636, 1.263, 2.5074};
+};
+
+Axes axes_for(const std::string &cell);
+
+// One cell at one corner: what was chosen and how long it took.
+struct CellReport {
+    std::string cell;
+    double seconds = 0;
+    int simulations = 0;
+    double step = 0;                      // chosen maximum transient step, s
+    std::vector<std::string> step_lines;  // the comparison against 1 ps
+    std::vector<std::string> notes;       // slowest states and other choices
+};
+
+// A data state of a footed match line: bit values of A and B.
+struct CompareState {
+    unsigned a = 0, b = 0;
+    std::string text(int bits) const;
+};
+
+// Index of the slowest of measured delays; ties keep the first. An empty list or a delay that
+// is not finite is an error.
+std::size_t slowest(const std::vector<double> &delays, const std::string &what);
+
+// Smallest passing value of a monotone test (fails below, passes at and above), to `resolution`,
+// starting from a bracket around `guess`. At most `limit` trials; an unbracketed search throws.
+double threshold(const std::function<bool(double)> &passes, double guess, double width, double resolution,
+                 int limit, const std::string &what);
+
+class Characteriser {
+  public:
+    Characteriser(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root);
+
+    Cell run(const CellSpec &cell, CellReport &report);
+
+    // Footed cells only: the slowest single-mismatch states of the evaluate and precharge arcs,
+    // at a given maximum step or, with 0, at the one the step study chooses.
+    std::pair<CompareState, CompareState> slowest_states(const CellSpec &cell, CellReport &report, double step = 0);
+
+  private:
+    sim::Session &session_;
+    sim::Corner corner_;
+    fs::path pdk_root_;
+};
+
+}  // namespace tarsize::charlib

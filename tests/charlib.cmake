@@ -1,0 +1,16 @@
+# characteriser: searches, axes, hand values and the slowest state on stand-in cells
+add_executable(test_charlib unit/test_charlib.cpp)
+target_link_libraries(test_charlib PRIVATE tarsize_core Catch2::Catch2WithMain)
+target_compile_definitions(test_charlib PRIVATE TARSIZE_SOURCE_DIR="${PROJECT_SOURCE_DIR}"
+                                                TARSIZE_BINARY_DIR="${CMAKE_CURRENT_BINARY_DIR}")
+catch_discover_tests(test_charlib TEST_PREFIX "charlib/" PROPERTIES TIMEOUT 300
+                     ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+
+# the tool refuses a corner whose process the kit has no models for
+add_test(NAME charlib/corner_without_models_fails
+         COMMAND tarsize characterise --corner odd --corners ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib/corners_nomodel.toml
+                 --template ${PROJECT_SOURCE_DIR}/tech/template.toml --sizes ${PROJECT_SOURCE_DIR}/cells/sizes
+                 --netlists ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib --out ${CMAKE_CURRENT_BINARY_DIR}/charlib_runs/nomodel
+                 tsz_hskeep_1)
+set_tests_properties(charlib/corner_without_models_fails PROPERTIES
+                     PASS_REGULAR_EXPRESSION "odd.*xx|xx.*odd" ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")

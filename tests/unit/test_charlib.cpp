@@ -1,0 +1,220 @@
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <limits>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "charlib/characterise.hpp"
+#include "charlib/liberty.hpp"
+#include "sim/corner.hpp"
+#include "sim/ngspice.hpp"
+
+namespace fs = std::filesystem;
+using namespace tarsize;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
+
+namespace {
+
+const fs::path source = TARSIZE_SOURCE_DIR;
+const fs::path cases = source / "tests" / "cases";
+
+// the sweep tests skip the step study, which alone takes most of a minute on the match line
+constexpr double sweep_step = 20e-12;
+
+fs::path pdk_root() {
+    const char *value = std::getenv("PDK_ROOT");
+    REQUIRE(value);
+    return value;
+}
+
+fs::path run_folder(const std::string &name) {
+    fs::path folder = fs::path(TARSIZE_BINARY_DIR) / "charlib_runs" / name;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+sim::Corner typical() {
+    return sim::find_corner(sim::read_corners(source / "signoff" / "tarsize.limits.toml"), "tt");
+}
+
+std::vector<circuit::Port> ports(const std::vector<std::pair<std::string, circuit::Direction>> &list) {
+    std::vector<circuit::Port> out;
+    for (const auto &[name, direction] : list) out.push_back({name, direction});
+    return out;
+}
+
+// The stand-in schematics use M lines; the kit's MOSFETs are subcircuits in ngspice.
+fs::path as_spice(const fs::path &cdl, const fs::path &folder) {
+    std::ifstream in(cdl);
+    REQUIRE(in);
+    fs::path out_path = folder / (cdl.stem().string() + ".spice");
+    std::ofstream out(out_path);
+    for (std::string line; std::getline(in, line);) out << (!line.empty() && line[0] == 'M' ? "X" + line : line) << "\n";
+    return out_path;
+}
+
+charlib::CellSpec footed_spec(const fs::path &netlist) {
+    using circuit::Direction;
+    std::vector<std::pair<std::string, Direction>> list;
+    for (const char *side : {"A", "B"})
+        for (int i = 0; i < 4; ++i) list.push_back({side + std::to_string(i), Direction::Input});
+    list.insert(list.end(), {{"CLK", Direction::Input}, {"MISS", Direction::Output}, {"VDD", Direction::Power},
+                             {"VSS", Direction::Ground}});
+    return {"tsz_mlfoot4_1", ports(list), "MISS", "CLK & ((A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3))", 81.6, netlist};
+}
+
+}  // namespace
+
+TEST_CASE("the slowest state is the largest delay, in either order") {
+    CHECK(charlib::slowest({210e-12, 250e-12}, "two states") == 1);
+    CHECK(charlib::slowest({250e-12, 210e-12}, "two states") == 0);
+    CHECK(charlib::slowest({200e-12, 200e-12}, "a tie") == 0);
+    CHECK_THROWS_WITH(charlib::slowest({}, "no states"), ContainsSubstring("no state"));
+    CHECK_THROWS_WITH(charlib::slowest({1e-10, std::nan("")}, "garbled"), ContainsSubstring("not a number"));
+}
+
+TEST_CASE("the threshold search finds a step from either side and gives up past its count") {
+    auto step_at = [](double edge) { return [edge](double x) { return x >= edge; }; };
+    CHECK(charlib::threshold(step_at(0.1234), 0.0, 0.02, 0.001, 30, "far above") == Catch::Approx(0.1234).margin(0.001));
+    CHECK(charlib::threshold(step_at(-0.3), 0.0, 0.02, 0.001, 30, "far below") == Catch::Approx(-0.3).margin(0.001));
+    double found = charlib::threshold(step_at(0.05), 0.05, 0.02, 0.001, 30, "at the guess");
+    CHECK(found >= 0.05);
+    CHECK(found - 0.05 <= 0.001);
+    CHECK_THROWS_WITH(charlib::threshold([](double) { return false; }, 0, 0.02, 0.001, 12, "never works"),
+                      ContainsSubstring("never works"));
+    CHECK_THROWS_WITH(charlib::threshold([](double) { return true; }, 0, 0.02, 0.001, 12, "always works"),
+                      ContainsSubstring("always works"));
+}
+
+TEST_CASE("load axes follow the kit's cells of the same drive") {
+    CHECK(charlib::axes_for("tsz_mlfoot4_1").loads.back() == Catch::Approx(0.3));
+    CHECK(charlib::axes_for("tsz_pcdrv_4").loads.back() == Catch::Approx(1.2));
+    CHECK(charlib::axes_for("tsz_pcdrv_4").loads.front() == Catch::Approx(0.001));
+    CHECK(charlib::axes_for("tsz_pcdrv_4").loads[1] == Catch::Approx(0.0936));
+}
+
+// Pin capacitance is charge over swing, so the 50 fF on D must come back. Energy of a whole
+// cycle is the inner node's 40 fF times VDD squared plus a little for the devices, once the
+// load's C V^2 is taken off: counting the load twice or not at all moves it by 33 fF * V^2.
+TEST_CASE("pin capacitance and energy of a buffer with known capacitors, against hand values") {
+    fs::path folder = run_folder("capbuf");
+    sim::Corner corner = typical();
+    sim::Session session(folder / "run", pdk_root());
+    charlib::Characteriser characteriser(session, corner, pdk_root());
+    using circuit::Direction;
+    charlib::CellSpec spec{"capbuf", ports({{"D", Direction::Input}, {"Y", Direction::Output}, {"VDD", Direction::Power},
+                                            {"VSS", Direction::Ground}}),
+                           "Y", "D", 1.0, cases / "charlib" / "capbuf.spice"};
+    charlib::CellReport report;
+    charlib::Cell cell = characteriser.run(spec, report);
+
+    const charlib::Pin &d = cell.pin("D");
+    CHECK(d.rise_capacitance == Catch::Approx(0.050).epsilon(0.10));
+    CHECK(d.fall_capacitance == Catch::Approx(0.050).epsilon(0.10));
+
+    const charlib::Pin &y = cell.pin("Y");
+    REQUIRE(y.power.size() == 1);
+    double v = corner.vdd;
+    double hand = 0.040 * v * v;  // pJ
+    const auto &tables = y.power[0].tables;
+    double cycle = tables.at("rise_power").values[0][1] + tables.at("fall_power").values[0][1];
+    CHECK(cycle > 0.9 * hand);
+    CHECK(cycle < 1.25 * hand);
+    // the inner node charges from VDD when D falls, which is Y's falling edge
+    CHECK(tables.at("fall_power").values[0][1] > tables.at("rise_power").values[0][1]);
+
+    REQUIRE(y.timing.size() == 1);
+    CHECK(y.timing[0].timing_sense == "positive_unate");
+    CHECK(report.step > 0);
+}
+
+TEST_CASE("the sweep finds a weak A1 branch as the slowest evaluate state") {
+    fs::path folder = run_folder("weak_bit1");
+    sim::Session session(folder / "run", pdk_root());
+    charlib::Characteriser characteriser(session, typical(), pdk_root());
+    charlib::CellReport report;
+    auto [rise, fall] =
+        characteriser.slowest_states(footed_spec(as_spice(cases / "mlfoot4" / "weak_bit1_a1b0.cdl", folder)), report, sweep_step);
+    CHECK(rise.text(4) == "A=0010 B=0000");
+}
+
+TEST_CASE("the sweep finds a weak B2 branch as the slowest evaluate state") {
+    fs::path folder = run_folder("weak_bit2");
+    sim::Session session(folder / "run", pdk_root());
+    charlib::Characteriser characteriser(session, typical(), pdk_root());
+    charlib::CellReport report;
+    auto [rise, fall] =
+        characteriser.slowest_states(footed_spec(as_spice(cases / "mlfoot4" / "weak_bit2_a0b1.cdl", folder)), report, sweep_step);
+    CHECK(rise.text(4) == "A=0000 B=0100");
+}
+
+TEST_CASE("a keeper that wins stops the cell with the measure named") {
+    fs::path folder = run_folder("strong_keeper");
+    sim::Session session(folder / "run", pdk_root());
+    charlib::Characteriser characteriser(session, typical(), pdk_root());
+    charlib::CellReport report;
+    CHECK_THROWS_WITH(characteriser.slowest_states(footed_spec(as_spice(cases / "mlfoot4" / "strong_keeper.cdl", folder)),
+                                                   report, sweep_step),
+                      ContainsSubstring("MISS"));
+}
+
+TEST_CASE("a missing netlist stops the cell") {
+    fs::path folder = run_folder("missing");
+    sim::Session session(folder / "run", pdk_root());
+    charlib::Characteriser characteriser(session, typical(), pdk_root());
+    charlib::CellReport report;
+    CHECK_THROWS_WITH(characteriser.run(footed_spec(cases / "charlib" / "absent.spice"), report),
+                      ContainsSubstring("absent.spice does not exist"));
+}
+
+// Stands in for signoff's completeness item, which asks for data-to-MISS arcs the cell must not have.
+TEST_CASE("single-rail checks in the footed cell's libraries") {
+    for (const char *corner : {"tt", "ss", "fs_hot"}) {
+        fs::path path = source / "cells" / "lib" / (std::string("tarsize_") + corner + ".lib");
+        std::ifstream in(path);
+        INFO(path.string());
+        REQUIRE(in);
+        std::ostringstream text;
+        text << in.rdbuf();
+        charlib::Library library = charlib::read_liberty(text.str(), path.string());
+        const charlib::Cell &cell = library.cell("tsz_mlfoot4_1");
+
+        const charlib::Pin &miss = cell.pin("MISS");
+        std::set<std::string> arcs;
+        for (const charlib::Timing &t : miss.timing) {
+            CHECK(t.related_pin == "CLK");
+            arcs.insert(t.timing_type);
+        }
+        CHECK(arcs == std::set<std::string>{"rising_edge", "falling_edge"});
+
+        for (const char *side : {"A", "B"})
+            for (int bit = 0; bit < 4; ++bit) {
+                const charlib::Pin &pin = cell.pin(side + std::to_string(bit));
+                std::set<std::string> checks;
+                for (const charlib::Timing &t : pin.timing) {
+                    CHECK(t.related_pin == "CLK");
+                    CHECK(t.tables.count("rise_constraint") == 1);
+                    CHECK(t.tables.count("fall_constraint") == 1);
+                    checks.insert(t.timing_type);
+                }
+                CHECK(checks == std::set<std::string>{"setup_rising", "hold_falling"});
+            }
+
+        const charlib::Pin &clk = cell.pin("CLK");
+        CHECK(clk.clock);
+        REQUIRE(clk.timing.size() == 1);
+        CHECK(clk.timing[0].timing_type == "min_pulse_width");
+        CHECK(clk.timing[0].tables.count("fall_constraint") == 1);
+    }
+}
