@@ -99,16 +99,24 @@ each must come out slowest.
 
 Setup and hold follow the criteria of doc/rules.rst. Setup takes the larger of a change to a
 mismatch (delay at most 10% over its settled value) and a change to a match (MISS below 0.1 VDD
-until CLK falls). Hold is measured on a change to a mismatch after CLK falls. Every search brackets
+until CLK falls). The settled value is the delay when the same change comes 2 ns before CLK
+rises. A run that starts from the DC state instead charges the foot node further than a real
+precharge does, and the slower delay it gives let late data through: the second simulation
+below found 15% of push-out at the values that start gave. Hold is measured on a change to a mismatch after CLK falls. Every search brackets
 the threshold around the value of the previous table point and bisects to 2 ps, with at most 30
-runs. The MISS load is 10 fF and CLK stays high for 1 ns beyond its ramp. A hold run ends 1 ns
+runs. The table holds the smallest passing value plus 5 ps. At the bare threshold MISS sits right
+at 0.1 VDD, and the second simulation below, with its finer step, read 0.101 VDD there at fs_hot;
+its 30%-short runs show that the tables stay tight with the margin. The MISS load is 10 fF and CLK stays high for 1 ns beyond its ramp. A hold run ends 1 ns
 after the data ramp has finished. A0 and B0 stand for their sides. Each other data pin is run at
 the middle point (0.51636 ns for both transitions) at the value of its side. Where it fails, its
 own value is searched, and the whole table of that check is raised by the excess, so that one
 table holds for the four pins of a side. report.txt names every such raise.
 
-The CLK low width is the time from CLK falling (50%) to PN reaching 0.95 VDD after an evaluate
-in which every bit mismatched.
+The CLK low width is the larger of two figures after an evaluate in which every bit mismatched:
+the time from CLK falling (50%) to PN reaching 0.95 VDD, and the shortest low phase after which
+a matching compare keeps MISS below 0.1 VDD (doc/rules.rst, Precharge recovery), plus 5 ps.
+The second is the larger at fast CLK transitions (at tt and 0.51636 ns, 483 ps against 416 ps of
+recovery) and the first at 2.5074 ns. report.txt gives both.
 
 signoff's logic check is given vectors in which the data change only while CLK is low, so it
 simulates none of these constraints. tests/benches/check_constraints.py simulates each of them

@@ -22,6 +22,10 @@ constexpr double full_ramp = 1 / 0.6;  // 20-80% transition to the whole straigh
 constexpr double start_time = 0.05 * ns;
 constexpr double miss_load = 10e-15;      // constraint and width runs
 constexpr double evaluate_hold = 1 * ns;  // CLK high beyond its ramp in constraint runs
+constexpr double settled_lead = 2 * ns;   // data change before CLK for the settled delay
+// Added to every searched setup, hold and low width. A search stops on the first passing value,
+// where MISS sits right at 0.1 VDD, and a second simulation with a finer step found 0.101 VDD there.
+constexpr double guard = 5e-12;
 constexpr double settled_share = 0.02;    // of VDD, for "the output has settled"
 constexpr double quiet_share = 0.1;       // of VDD, the domino pass level
 constexpr int settle_tries = 4;
@@ -629,6 +633,7 @@ class Footed {
     double settled_delay(const DataChange &c);
     bool setup_works(const DataChange &c, double setup);
     bool hold_works(const DataChange &c, double hold);
+    bool width_works(double clk_slew, double width);
     double recovery(double clk_slew);
 
     // where the time goes, phase by phase
@@ -656,21 +661,26 @@ class Footed {
     std::map<std::string, double> settled_;
 };
 
+// The delay a change to a mismatch settles to: the same change made 2 ns before CLK rises. A DC
+// start would charge the foot node further than any real precharge does, and the slower delay
+// it gives made the setup table optimistic by about 5% of push-out against a second simulation.
 double Footed::settled_delay(const DataChange &c) {
     char key[128];
-    std::snprintf(key, sizeof key, "%s%d%d%g", c.pin.c_str(), c.rising, c.partner_high, c.clk_slew);
+    std::snprintf(key, sizeof key, "%s%d%d%g/%g", c.pin.c_str(), c.rising, c.partner_high, c.data_slew, c.clk_slew);
     auto found = settled_.find(key);
     if (found != settled_.end()) return found->second;
 
-    double clk_ramp = c.clk_slew * ns * full_ramp;
+    double clk_ramp = c.clk_slew * ns * full_ramp, data_ramp = c.data_slew * ns * full_ramp;
+    double t_clk = start_time + std::max(clk_ramp / 2, settled_lead + data_ramp / 2) + 0.05 * ns;
+    double t_data = t_clk - settled_lead;
     data({});
-    bench_.level(c.pin, c.rising);
     bench_.level(c.partner, c.partner_high);
-    double t_clk = start_time + clk_ramp / 2;
-    bench_.drive("CLK", pulse(start_time, t_clk + evaluate_hold + clk_ramp / 2, clk_ramp, 0, v_));
+    bench_.drive(c.pin, c.rising ? Points{{0, 0}, {t_data - data_ramp / 2, 0}, {t_data + data_ramp / 2, v_}}
+                                 : Points{{0, v_}, {t_data - data_ramp / 2, v_}, {t_data + data_ramp / 2, 0}});
+    bench_.drive("CLK", pulse(t_clk - clk_ramp / 2, t_clk + evaluate_hold + clk_ramp / 2, clk_ramp, 0, v_));
     bench_.load(miss_load);
     bench_.run(t_clk + evaluate_hold);
-    double t_miss = sim::crossing(bench_.v(spec_.output), v_ / 2, Edge::Rise, start_time,
+    double t_miss = sim::crossing(bench_.v(spec_.output), v_ / 2, Edge::Rise, t_clk - clk_ramp / 2,
                                   spec_.name + ": settled CLK to MISS delay for " + c.pin);
     return settled_[key] = t_miss - t_clk;
 }
@@ -718,6 +728,34 @@ bool Footed::hold_works(const DataChange &c, double hold) {
     bench_.load(miss_load);
     double end = bench_.run(stop);
     return sim::maximum(bench_.v(spec_.output), t_clk, end, spec_.name + ": MISS after a late data change") <
+           quiet_share * v_;
+}
+
+// A matching compare right after a compare in which every bit mismatched, with CLK low for
+// `width` between its 50% points and the inputs switching to the match as CLK falls (0.0186 ns
+// transition). Works when MISS stays below 0.1 VDD through the second evaluate.
+bool Footed::width_works(double clk_slew, double width) {
+    double clk_ramp = clk_slew * ns * full_ramp, switch_ramp = 0.0186 * ns * full_ramp;
+    if (width <= switch_ramp) return false;
+    double t_clk = start_time + clk_ramp / 2;
+    double t_fall = t_clk + evaluate_hold + clk_ramp;
+    double t_second = t_fall + width;
+    Points clock{{0, 0}, {t_clk - clk_ramp / 2, 0}, {t_clk + clk_ramp / 2, v_}, {t_fall - clk_ramp / 2, v_}};
+    // a low phase shorter than one ramp is the triangle of the two ramps, keeping both 50% points
+    if (width > clk_ramp) {
+        clock.push_back({t_fall + clk_ramp / 2, 0});
+        clock.push_back({t_second - clk_ramp / 2, 0});
+    } else {
+        clock.push_back({t_fall + width / 2, v_ * (0.5 - width / (2 * clk_ramp))});
+    }
+    clock.push_back({t_second + clk_ramp / 2, v_});
+
+    data({});
+    for (int i = 0; i < bits_; ++i) bench_.drive(a(i), {{0, v_}, {t_fall, v_}, {t_fall + switch_ramp, 0}});
+    bench_.drive("CLK", clock);
+    bench_.load(miss_load);
+    double end = bench_.run(t_second + evaluate_hold);
+    return sim::maximum(bench_.v(spec_.output), t_second, end, spec_.name + ": MISS after a short precharge") <
            quiet_share * v_;
 }
 
@@ -885,7 +923,7 @@ Cell Footed::run() {
                             binding[rising] = !first;
                         }
                     }
-                    (rising ? setup.rise : setup.fall).values[i][j] = to_ns(value);
+                    (rising ? setup.rise : setup.fall).values[i][j] = to_ns(value + guard);
 
                     // only a change to a mismatch can disturb after CLK falls
                     DataChange c{pin, partner, rising, !rising, cs[i], cs[j]};
@@ -894,7 +932,7 @@ Cell Footed::run() {
                                   rising ? "rising" : "falling", cs[i], cs[j]);
                     double held = search(std::string("h") + (rising ? "r" : "f"), i, j, 0,
                                          [&](double h) { return hold_works(c, h); }, what);
-                    (rising ? hold.rise : hold.fall).values[i][j] = to_ns(held);
+                    (rising ? hold.rise : hold.fall).values[i][j] = to_ns(held + guard);
                 }
             }
         return std::make_pair(setup, hold);
@@ -906,7 +944,7 @@ Cell Footed::run() {
         auto cover = [&](Table &t, const std::function<bool(double)> &works, const std::string &what) {
             double value = t.values[1][1] * ns;
             if (works(value)) return;
-            double own = threshold(works, value, 5 * ps, 1 * ps, 30, what);
+            double own = threshold(works, value, 5 * ps, 1 * ps, 30, what) + guard;
             for (auto &row : t.values)
                 for (double &entry : row) entry += to_ns(own - value);
             char line[160];
@@ -945,7 +983,20 @@ Cell Footed::run() {
 
     // CLK low width from the recovery of PN after every bit mismatched
     Table width = table("constrained_pin_transition", axes_.width_slews, "", {});
-    for (std::size_t i = 0; i < axes_.width_slews.size(); ++i) width.values[0][i] = to_ns(recovery(axes_.width_slews[i]));
+    // The low width is the larger of PN's recovery and the shortest low phase after which a matching
+    // compare stays quiet. The second is the larger: with the inputs switching to a match as CLK
+    // falls, branch nodes left low share charge with PN in the next evaluate.
+    for (std::size_t i = 0; i < axes_.width_slews.size(); ++i) {
+        double slew = axes_.width_slews[i];
+        double recovered = recovery(slew);
+        char what[128];
+        std::snprintf(what, sizeof what, "%s CLK low width at %.4g ns", spec_.name.c_str(), slew);
+        double quiet = threshold([&](double w) { return width_works(slew, w); }, recovered, 20 * ps, 2 * ps, 30, what);
+        std::snprintf(what, sizeof what, "CLK low width at %.4g ns: PN recovers in %.1f ps, a matching compare needs %.1f ps",
+                      slew, recovered / ps, quiet / ps);
+        report_.notes.push_back(what);
+        width.values[0][i] = to_ns(std::max(recovered, quiet + guard));
+    }
     mark("CLK low width");
 
     // pins
