@@ -1,4 +1,4 @@
-/* Written by hand for tests/benches/check_constraints.py, with values from our own bisection at tt. */
+/* Test input for tests/benches/check_constraints.py, not from the characteriser; values from our own bisection at tt. */
 /*
  * The bisection ran the check's own probes on signoff extract's netlist of tsz_mlfoot4_1 (layout of b4fef20) and stopped at
  * 0.5 ps. Each value is the shortest passing time plus 3 ps, rounded up to 1 ps. Only two entries of each
