@@ -9,16 +9,26 @@ JOBS ?= $(shell nproc)
 # cache remembers the source folder it was made for.
 TOOL_DIR ?= build/tool
 TOOL := $(TOOL_DIR)/tarsize
+
+# Every copy of the tree (each fault's, say) compiles through one shared compiler cache, so a copy
+# builds only what its patch touches. Paths are taken relative to the copy's root.
+CCACHE := $(shell command -v ccache 2>/dev/null)
+ifneq ($(CCACHE),)
+export CCACHE_DIR ?= /tmp/tarsize-ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+LAUNCHER := -DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)
+endif
 VIEWS := build/views
 LIB := build/lib
 CORNERS := tt ss fs_hot
 
-.PHONY: all tool views commit-views extract lib commit-lib template test signoff library clean
+.PHONY: all tool views commit-views extract loop rescore lib commit-lib template test signoff library clean
 
 all: library
 
 tool:
-	cmake -S . -B $(TOOL_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake -S . -B $(TOOL_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo $(LAUNCHER)
 	cmake --build $(TOOL_DIR) -j $(JOBS) $(TOOL_TARGET)
 
 # every cell the tool has a generator for
@@ -36,6 +46,16 @@ commit-views: views
 # the netlists that signoff simulates, in build/extracted
 extract: views
 	signoff extract signoff/tarsize.toml -j $(JOBS) --out build/extract
+
+# The sizing loop rewrites cells/sizes/tsz_mlfoot4_1.toml, its picks and its report. Each
+# candidate is drawn, extracted and scored in build/loop, five corners side by side.
+LOOP_COUNT ?= 40
+loop: tool
+	$(TOOL) loop --count $(LOOP_COUNT) tsz_mlfoot4_1
+
+# the committed sizes scored again, after a change to the generator or the kit
+rescore: tool
+	$(TOOL) loop --rescore tsz_mlfoot4_1
 
 # one ngspice session per corner, corners side by side; Verilog from the typical library
 lib: extract
@@ -61,7 +81,7 @@ test: tool
 signoff: lib
 	signoff run signoff/tarsize.toml
 
-library: views signoff
+library: signoff
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@
 #include "geom/writers.hpp"
 #include "sim/corner.hpp"
 #include "sim/ngspice.hpp"
+#include "sizing/loop.hpp"
 #include "tech/tech.hpp"
 
 namespace fs = std::filesystem;
@@ -25,7 +26,8 @@ void usage() {
                  "       tarsize --list\n"
                  "       tarsize characterise --corner NAME [--corners FILE] [--netlists DIR] [--pdk-root DIR]\n"
                  "                            [--template FILE] [--sizes DIR] [--out DIR] CELL...\n"
-                 "       tarsize verilog --lib FILE [--out DIR]\n";
+                 "       tarsize verilog --lib FILE [--out DIR]\n"
+                 "       tarsize loop [--rescore [--delays-only]] [--count N] [--run DIR] [--sizes DIR] [--pdk-root DIR] [--kit NAME] CELL\n";
 }
 
 std::string read_text(const fs::path &path) {
@@ -131,12 +133,47 @@ int verilog(int argc, char **argv) {
     return 0;
 }
 
+// The sizing loop, or a re-score of the committed sizes; misses are printed and fail the command.
+int loop(int argc, char **argv) {
+    sizing::LoopOptions options;
+    bool rescore = false, delays_only = false;
+    std::vector<std::string> names;
+    for (int i = 2; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) throw std::runtime_error(arg + " needs a value");
+            return argv[++i];
+        };
+        if (arg == "--rescore") rescore = true;
+        else if (arg == "--delays-only") delays_only = true;
+        else if (arg == "--count") options.count = std::stoi(value());
+        else if (arg == "--run") options.run_folder = value();
+        else if (arg == "--sizes") options.sizes_dir = value();
+        else if (arg == "--pdk-root") options.pdk_root = value();
+        else if (arg == "--kit") options.kit = value();
+        else if (!arg.empty() && arg[0] == '-') throw std::runtime_error("unknown option " + arg);
+        else names.push_back(arg);
+    }
+    if (names.size() != 1 || (delays_only && !rescore)) {
+        usage();
+        return 2;
+    }
+    options.cell = names.front();
+    sizing::Loop sizing_loop(options);
+    if (rescore) sizing_loop.rescore(delays_only);
+    else sizing_loop.run();
+    for (const std::string &miss : sizing_loop.misses()) std::cout << "miss: " << miss << "\n";
+    return sizing_loop.misses().empty() ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
-    if (argc > 1 && (std::string(argv[1]) == "characterise" || std::string(argv[1]) == "verilog")) {
+    std::string command = argc > 1 ? argv[1] : "";
+    if (command == "characterise" || command == "verilog" || command == "loop") {
         try {
-            return std::string(argv[1]) == "characterise" ? characterise(argc, argv) : verilog(argc, argv);
+            if (command == "loop") return loop(argc, argv);
+            return command == "characterise" ? characterise(argc, argv) : verilog(argc, argv);
         } catch (const std::exception &error) {
             std::cerr << "tarsize: " << error.what() << "\n";
             return 1;

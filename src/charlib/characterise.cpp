@@ -9,9 +9,13 @@
 #include <regex>
 #include <sstream>
 
+#include "sim/netlist.hpp"
+
 namespace tarsize::charlib {
 
 using sim::Edge;
+using sim::lower;
+using sim::subckt_ports;
 using sim::MeasureError;
 using sim::Waveform;
 
@@ -33,16 +37,7 @@ constexpr int settle_tries = 4;
 // from the same evaluated state at every point
 constexpr double min_settle = 1 * ns;
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
+std::string number(double value) { return sim::spice_number(value); }
 
 // Boolean functions of the circuit description (~ & | ^ and parentheses)
 class Expression {
@@ -124,23 +119,6 @@ class Expression {
     mutable std::size_t position_ = 0;
     mutable const std::map<std::string, bool> *values_ = nullptr;
 };
-
-// subcircuit ports in the order the extracted netlist gives them
-std::vector<std::string> subckt_ports(const fs::path &netlist, const std::string &cell) {
-    std::ifstream in(netlist);
-    if (!in) throw std::runtime_error(cell + ": netlist " + netlist.string() + " does not exist");
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        std::string keyword, name;
-        words >> keyword >> name;
-        if (lower(keyword) != ".subckt" || lower(name) != lower(cell)) continue;
-        std::vector<std::string> ports;
-        for (std::string port; words >> port;) ports.push_back(port);
-        return ports;
-    }
-    throw std::runtime_error(cell + ": no .subckt " + cell + " in " + netlist.string());
-}
 
 using Points = std::vector<std::pair<double, double>>;
 

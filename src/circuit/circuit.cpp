@@ -39,6 +39,21 @@ DeviceSize read_size(const std::filesystem::path &path, const std::string &devic
     return size;
 }
 
+std::map<std::string, DeviceSize> read_sizes(const std::filesystem::path &file) {
+    toml::value root;
+    try {
+        root = toml::parse(file.string());
+    } catch (const std::exception &error) {
+        throw std::runtime_error(file.string() + ": " + error.what());
+    }
+    std::map<std::string, DeviceSize> sizes;
+    for (const auto &[key, value] : root.as_table())
+        if (value.is_table() && value.contains("w") && value.contains("l") && value.contains("ng"))
+            sizes[key] = read_size(file, key);
+    if (sizes.empty()) throw std::runtime_error(file.string() + ": no device sizes");
+    return sizes;
+}
+
 namespace {
 
 std::string microns(Coord nm) {

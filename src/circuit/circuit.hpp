@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -45,6 +46,9 @@ struct DeviceSize {
 
 // cells/sizes/CELL.toml: one table per device with w, l (um) and ng
 DeviceSize read_size(const std::filesystem::path &path, const std::string &device);
+
+// Every device table of a sizes file (a top-level table with w, l and ng), by name.
+std::map<std::string, DeviceSize> read_sizes(const std::filesystem::path &path);
 
 std::string cdl(const Circuit &circuit);
 

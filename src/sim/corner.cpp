@@ -1,4 +1,5 @@
 #include "sim/corner.hpp"
+#include "sim/netlist.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -16,11 +17,6 @@
 namespace tarsize::sim {
 
 namespace {
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
 
 std::string number_text(double value) {
     char text[32];
@@ -94,7 +90,9 @@ bool has_section(const fs::path &library, const std::string &section) {
 
 }  // namespace
 
-std::vector<Corner> read_corners(const fs::path &toml_file) {
+namespace {
+
+std::vector<Corner> corners_of(const fs::path &toml_file, bool defined_only) {
     std::string file = toml_file.string();
     toml::value root;
     try {
@@ -109,6 +107,8 @@ std::vector<Corner> read_corners(const fs::path &toml_file) {
     std::set<std::string> names;
     const auto &tables = root.at("corner").as_array();
     for (std::size_t i = 0; i < tables.size(); ++i) {
+        if (defined_only && tables[i].is_table() && tables[i].contains("name") && !tables[i].contains("process"))
+            continue;
         Corner corner = read_corner(tables[i], i, file);
         if (!names.insert(corner.name).second)
             throw std::runtime_error(file + ": corner " + corner.name + " is given twice");
@@ -117,6 +117,12 @@ std::vector<Corner> read_corners(const fs::path &toml_file) {
     if (corners.empty()) throw std::runtime_error(file + ": no [[corner]] tables");
     return corners;
 }
+
+}  // namespace
+
+std::vector<Corner> read_corners(const fs::path &toml_file) { return corners_of(toml_file, false); }
+
+std::vector<Corner> read_defined_corners(const fs::path &toml_file) { return corners_of(toml_file, true); }
 
 const Corner &find_corner(const std::vector<Corner> &corners, const std::string &name) {
     for (const Corner &corner : corners)

@@ -23,6 +23,10 @@ struct Corner {
 // Every [[corner]] of a TOML file, in file order. A corner without name, process, vdd or temp,
 // or one that can't be read, is an error.
 std::vector<Corner> read_corners(const fs::path &toml_file);
+
+// The corners that a file defines itself. An entry with a name and no process only adds views to
+// a corner of an included file, and is left out here; any other fault is an error as above.
+std::vector<Corner> read_defined_corners(const fs::path &toml_file);
 const Corner &find_corner(const std::vector<Corner> &corners, const std::string &name);
 
 // Model lines of a corner as the kit's ngspice set-up reads them: .lib of the corner sections of

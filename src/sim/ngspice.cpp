@@ -1,4 +1,5 @@
 #include "sim/ngspice.hpp"
+#include "sim/netlist.hpp"
 
 #include <dlfcn.h>
 
@@ -26,11 +27,6 @@ std::string trim(const std::string &text) {
     return text.substr(begin, end - begin + 1);
 }
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
 bool starts_with(const std::string &text, const std::string &head) { return text.compare(0, head.size(), head) == 0; }
 
 bool contains(const std::string &text, const std::string &part) { return text.find(part) != std::string::npos; }
@@ -40,11 +36,7 @@ void replace_all(std::string &text, const std::string &from, const std::string &
         text.replace(at, from.size(), to);
 }
 
-std::string number_text(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
+std::string number_text(double value) { return spice_number(value); }
 
 // drops the "stdout " or "stderr " tag of a libngspice line
 std::string untagged(const std::string &line) {
@@ -152,7 +144,7 @@ bool ngspice_error(const std::string &line) {
                                "Simulation interrupted due to error", "solution failed", "could not find",
                                "can't find model", "unknown subckt", "unknown model", "no such command",
                                "not or not yet available", "is not available or has zero length",
-                               "non-increasing PWL", "cannot recover"})
+                               "non-increasing PWL", "cannot recover", "instance line, ignored"})
         if (contains(text, phrase)) return true;
 
     return starts_with(text, "Command '") && contains(text, "' failed");

@@ -399,6 +399,7 @@ TEST_CASE("error lines that ngspice 45 prints are caught, notes are not", "[ngsp
              "stderr Warning: vector nothere not or not yet available!",
              "stderr Warning : voltage source vin has non-increasing PWL time points.",
              "stderr Error opening osdi lib \"/opt/absent.osdi\": No such file or directory!",
+             "stderr Warning: 'r.xdut.rmiss miss 0 ' is not a valid resistor instance line, ignored!",
          })
         CHECK(ngspice_error(line));
 

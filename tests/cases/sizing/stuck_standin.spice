@@ -1,0 +1,6 @@
+* Stand-in for tsz_mlfoot4_1 whose MISS never leaves VSS, so no delay can be measured.
+.subckt tsz_mlfoot4_1 A0 A1 A2 A3 B0 B1 B2 B3 CLK MISS VDD VSS
+rmiss MISS VSS 1k
+rpn VDD pn 20k
+cpn pn VSS 5f
+.ends
