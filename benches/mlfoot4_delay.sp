@@ -73,6 +73,11 @@ cbit3_a0b1 miss_bit3_a0b1 0 10f
 .meas tran worst_bit param='side0_ps >= side1_ps ? side0_bit : side1_bit'
 .meas tran worst_a param='side0_ps >= side1_ps ? 1 : 0'
 
+* agreement with the loop's pick, in %
+* pick_ps is not set here. benches/mlfoot4_delay.py defines it from the loop's picks for the
+* corner of the run, so this deck runs only through that script.
+.meas tran error_pct param='100*(delay_ps >= pick_ps ? delay_ps - pick_ps : pick_ps - delay_ps)/pick_ps'
+
 * MISS as CLK starts to fall, in % of VDD, lowest of the eight states
 .meas tran bit0_a1b0_end find v(miss_bit0_a1b0) at=1995p
 .meas tran bit1_a1b0_end find v(miss_bit1_a1b0) at=1995p

@@ -118,6 +118,11 @@ def write_run(deck, netlist, corner_name, folder, control=()):
     (folder / "cells.spice").write_text(cells)
     (folder / ".spiceinit").write_text(spiceinit())
 
+    # benches/mlfoot4_delay.py defines the loop's pick. Runs here judge no error_pct, so any positive
+    # pick lets the deck's other measures stand.
+    if any(re.search(r"\bpick_ps\b", line) for line in body):
+        body = [".param pick_ps=1", *body]
+
     # signoff repeats vdd after the body and adds unused parameters, because ngspice loses track of a
     # parameter defined twice unless another follows. We copy both lines to keep the same deck.
     lines = [f"* {Path(deck).stem} at {corner_name}", *header(entry), ".include cells.spice", *body,

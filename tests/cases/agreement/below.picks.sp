@@ -1,0 +1,6 @@
+* Picks below the tt delay of the extracted tsz_mlfoot4_1, for the agreement tests.
+.param pick_tt_ps = 150
+.param pick_ss_ps = 401.2
+.param pick_fs_hot_ps = 260.0
+.param pick_sf_cold_ps = 330.1
+.param pick_sf_hot_ps = 420.7
