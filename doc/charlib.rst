@@ -90,7 +90,10 @@ tsz_mlfoot4_1 gets the arcs and checks of doc/rules.rst (Timing arcs and checks)
    * - CLK, ``min_pulse_width``
      - fall constraint (the low width) at 0.0186, 0.51636, 1.263 and 2.5074 ns
    * - leakage
-     - CLK low; CLK high with every bit matching; CLK high with one mismatch
+     - CLK low; CLK high with every bit matching; CLK high with one mismatch. The two CLK high
+       states are reached from a precharge and measured as the mean power over the last 0.5 ns
+       of a 2 ns evaluate, because a matching PN is held only by the keeper loop. A DC solution
+       at ss found PN part way down at 23.8 nW against 4.6 nW.
 
 The slowest state of each CLK edge is found once per corner by a sweep over the eight
 single-mismatch states at 0.0966 ns and 0.0234 pF, and the whole table is filled at it. A test
@@ -115,8 +118,8 @@ table holds for the four pins of a side. report.txt names every such raise.
 The CLK low width is the larger of two figures after an evaluate in which every bit mismatched:
 the time from CLK falling (50%) to PN reaching 0.95 VDD, and the shortest low phase after which
 a matching compare keeps MISS below 0.1 VDD (doc/rules.rst, Precharge recovery), plus 5 ps.
-The second is the larger at fast CLK transitions (at tt and 0.51636 ns, 483 ps against 416 ps of
-recovery) and the first at 2.5074 ns. report.txt gives both.
+The second is the larger at fast CLK transitions (at tt and 0.51636 ns, 500 ps against 448 ps of
+recovery on the loop's sizes) and the first at 1.263 ns and above. report.txt gives both.
 
 signoff's logic check is given vectors in which the data change only while CLK is low, so it
 simulates none of these constraints. tests/benches/check_constraints.py simulates each of them

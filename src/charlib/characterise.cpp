@@ -577,15 +577,31 @@ class Footed {
         for (int i = 0; i < bits_; ++i) text += (i ? "&!(" : "!(") + a(i) + "^" + b(i) + ")";
         return text;
     }
-    // DC power of a data state with CLK at a level, kept per state; the energies take off the
-    // leakage of the state each window settles in, which at fs_hot is tens of nW
+    // Static power of a data state with CLK at a level, kept per state; the energies take off the
+    // leakage of the state each window settles in, which at fs_hot is tens of nW. With CLK high,
+    // a matching PN is held only by the keeper loop, and a DC solution at ss found it part way
+    // down at five times the power. Those states are reached as a compare reaches them, from a
+    // precharge, and the power is the mean over the last 0.5 ns of a 2 ns evaluate.
     double leak_at(const CompareState &s, bool clk) {
         std::string key = s.text(bits_) + (clk ? " CLK=1" : " CLK=0");
         auto found = leaks_.find(key);
         if (found != leaks_.end()) return found->second;
         data(s);
-        bench_.level("CLK", clk);
-        return leaks_[key] = bench_.leakage();
+        if (!clk) {
+            bench_.level("CLK", false);
+            return leaks_[key] = bench_.leakage();
+        }
+        double ramp = axes_.slews.front() * ns * full_ramp, rise = 1 * ns, t0 = rise + 1.5 * ns, t1 = t0 + 0.5 * ns;
+        bench_.drive("CLK", {{0, 0}, {rise, 0}, {rise + ramp, v_}});
+        bench_.load(miss_load);
+        double end = bench_.run(t1);
+        double power = bench_.supply_energy(t0, end);
+        for (int i = 0; i < bits_; ++i) {
+            if (s.a >> i & 1) power -= v_ * sim::integral(bench_.source(a(i)), t0, end, spec_.name + ": input current");
+            if (s.b >> i & 1) power -= v_ * sim::integral(bench_.source(b(i)), t0, end, spec_.name + ": input current");
+        }
+        power -= v_ * sim::integral(bench_.source("CLK"), t0, end, spec_.name + ": CLK current");
+        return leaks_[key] = power / (end - t0);
     }
     PairMeasure clock_pair(const CompareState &s, std::size_t i, std::size_t j, const std::string &what) {
         double up = leak_at(s, true), down = leak_at(s, false);
