@@ -3,9 +3,9 @@ Design review
 
 The tree holds the geometry core, the kit readers, the template, tsz_hskeep_1, tsz_pcdrv_4 and
 tsz_mlfoot4_1 with their views, the characteriser with Liberty and Verilog for those three cells,
-two plain benches of the match line, four faults, the sign-off configuration and CI. No sizing
-loop exists yet, so the findings that need it stay open, and each row names the part that will
-close them.
+the sizing loop that sized tsz_mlfoot4_1 on its extracted layout, two benches of the match line,
+six fault entries, the sign-off configuration and CI. Findings that need a part not built yet
+stay open, and each row names that part.
 
 The first review's figures come from its own short ngspice runs of schematic-level match lines
 with the kit's lv models, and the second review's cases were worked by reading. Our runs behind
@@ -46,15 +46,18 @@ First review
        is weakened by length. The loop requires evaluation at sf and reports K = 1 and K = 2.
      - The test mlfoot4_keeper_k2_record draws the cell at K = 2 and records whether it
        evaluates at sf. A loop case with a keeper that cannot evaluate must come out infeasible.
-     - recorded: at K = 1.99 the drawn cell's schematic does not evaluate at sf (MISS reaches
-       0.2% of VDD at -40 °C and 45.9% at 125 °C); loop case open
+     - closed: in the loop run of cells/sizes/tsz_mlfoot4_1.loop.txt, K = 1.99 (keeper
+       0.46/0.13 um) is infeasible on its extracted layout, MISS at 0.1% of VDD at sf_cold and
+       11% at sf_hot, and K = 0.99 evaluates at every corner. The unit test of a cell that never
+       evaluates requires the reason and no delay.
    * - 3
      - With the keeper gate on the loaded MISS pin, a 2% change in keeper width moved the delay
        at ss and 125 °C from 1.99 ns to 1.58 ns or 3.10 ns.
      - wrong result
      - A feedback inverter driven by PN drives the keeper gate.
      - The loop records the delay at ±2% keeper width, and the agreement rows hold within 5%.
-     - fix drawn in tsz_hskeep_1 and tsz_mlfoot4_1, test open (sizing loop)
+     - closed: with the loop's pick, keeper width -2% and +2% move the delay by -0.4% and +0.4%
+       at tt and by -0.8% and +0.8% at sf_cold (cells/sizes/tsz_mlfoot4_1.toml)
    * - 4
      - In the footless cell, four mismatching bits held while CLK is low leave PN at 0.18 V and
        MISS high, drawing 123 µA at tt.
@@ -113,8 +116,10 @@ First review
      - costs a budget
      - The fault re-scores the committed sizes once, on the cell with the largest measured gap,
        and the loop's provenance test is a second catcher.
-     - The fault entry run alone with its time, and the gap recorded with the sizes
-     - open (sizing loop)
+     - The fault entries loop_prelayout_netlist and loop_prelayout_provenance, and the gap
+       recorded with the sizes
+     - closed for tsz_mlfoot4_1: the re-score is of the delays only, the gap is 0.7% at fs_hot
+       to 5.7% at sf_cold on the loop's pick, and the slices are not built
    * - 10
      - The CLK swap fault could crash the characteriser, and a crash is no catch.
      - blocks the faults check
@@ -166,7 +171,8 @@ First review
        bench. (Rules, Noise margin.)
      - The test mlfoot4_noise_window (a stand-in cell that fails only between 0.36 and 0.48 VDD
        must give 35.9%), and mlfoot4_noise at every corner
-     - closed for the plain bench, which steps by 0.0125 VDD (layout review L1); open for the loop
+     - closed: the loop runs the same search, tested on the same stand-in, and its margins
+       equal the bench's at every corner on the first sizes
    * - R2-3
      - tsz_orcomb4_1 and tsz_mlfree4_1 take data that arrive during evaluate, but get only
        CLK-to-MISS arcs. OpenSTA drops the data delay from the path and checks late data only
@@ -199,7 +205,8 @@ First review
        Precharge recovery.)
      - The loop's recovery figure, a bench that runs a match right after a mismatch with CLK
        low for the Liberty width, and pulse-width slack in tagcmp
-     - open (sizing loop, characteriser, routed block)
+     - closed for the loop (recovery and a quiet match after 0.5 ns, doc/loop.rst) and the
+       characteriser; open for the routed block
 
 Layout review of tsz_mlfoot4_1
 ------------------------------
@@ -291,6 +298,143 @@ complement pair at 0.30/0.26 and 0.52/0.13 um, keeper 0.30/0.22 um).
    * - L10
      - The single-side margin at fs_hot is close to the floor, and the keeper fault rests on it.
      - minor
-     - None yet. The loop sizes for it.
-     - mlfoot4_single_noise: 41.6% at fs_hot
-     - open (sizing loop)
+     - None. The loop holds the row at every candidate, and its pick sits at 40.5% (40.3% with
+       the keeper 2% narrower), where the next keeper step fails the common margin first.
+     - mlfoot4_single_noise at fs_hot, keeper_width_halved (35.5%)
+     - accepted: the margin is thin by the loop's choice, see S8
+
+Sizing loop review
+------------------
+
+The loop's design was checked before it landed, against the plan, the issue and the rules, by
+reading the change and by the checker's own runs: signoff sim of the delay bench at every corner
+with pre-layout picks, drawn checks of the candidates at both ends of every move's range, a timed tool
+build, and a reading of the first loop run. No CI run, full sign-off or fault entry was part of
+it. The figures below come from those runs unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - With pre-layout picks for the first sizes, the locked 5% row read 2.78% at tt, 4.17% at
+       ss, 0.18% at fs_hot, 4.56% at sf_cold and 3.14% at sf_hot, so the pre-layout fault could
+       not fail it. Over the first run's candidates the sf_cold gap ran from 3.7% to 6.8%.
+     - blocks the mission
+     - Our own row mlfoot4_pick_agreement holds error_pct to 1%, because the pick and the bench
+       run the same stimulus on the same netlist and agree to 0.01 ps. The locked row stays.
+     - The fault loop_prelayout_netlist against the locked row, and mlfoot4_pick_agreement at
+       every corner on every landing
+     - closed: on the loop's pick the gap is 5.7% at sf_cold, which the locked row catches
+   * - S2
+     - The provenance check reads a label and a hash that the loop writes itself, so a loop that
+       scores one figure on another netlist but records the extracted one would pass it.
+     - wrong result
+     - The 1% row sees any pick made on another netlist. The provenance check also runs on the
+       committed sizes in CI.
+     - mlfoot4_pick_agreement, agreement/provenance_committed
+     - closed
+   * - S3
+     - With the picks file missing or one pick line bad, the delay bench stops at every corner,
+       and mlfoot4_evaluates, which reads the same run, fails with it.
+     - wrong result
+     - None. Both rows fail, loudly and never as a pass, and the picks are committed with the
+       sizes that made them.
+     - agreement/bench_missing_picks_fails and the other must-fail cases of the script
+     - accepted
+   * - S4
+     - CI was 45 minutes, and every fault copy compiles the whole tool (about 350 CPU seconds).
+       Two new fault entries with a full re-score each would have reached the 60-minute limit.
+     - costs a budget
+     - The fault build re-scores the delays only. Every copy of the tree compiles through one
+       compiler cache, so a fault copy builds the files its patch touches. The TOML reader moved
+       out of the loop's source, which now compiles in 22 s instead of about 60.
+     - CI's step times
+     - see the closing note of the loop's issue
+   * - S5
+     - The loop's evaluate deck repeats the bench's stimulus in its own code, and a drift between them
+       under 5% would pass unseen.
+     - wrong result
+     - mlfoot4_pick_agreement compares the two at every corner on every landing, to 1%.
+     - mlfoot4_pick_agreement
+     - closed
+   * - S6
+     - No test held the evaluate delay or the loop's noise deck to a closed-form value, and the ss and
+       sf_hot picks were never told apart in a test.
+     - wrong result
+     - Stand-ins with a known RC delay and the slow state on either side, the window cell for
+       the noise search, and bench runs at ss and sf_hot with picks only one of them can meet.
+     - sizing/the evaluate delay against a closed-form value, sizing/the noise search of the loop,
+       agreement/bench_ss_takes_its_pick, agreement/bench_sf_hot_takes_its_pick
+     - closed
+   * - S7
+     - From the thirteenth candidate of the first run, the precharge PMOS sat at its least
+       width with ss recovery at 448 to 480 ps, but recovery alone lets MISS rise in the next
+       match.
+     - wrong result
+     - The loop also requires a quiet match after a 0.5 ns CLK low. It rejected MPC at 0.48 um
+       (MISS at 13.0% and 15.9% of VDD at ss).
+     - sizing/the quiet match after a mismatch against the closed-form RC rise, and the loop run
+     - closed
+   * - S8
+     - The single margin at fs_hot had little headroom (40.2% to 40.4% for K = 0.67).
+     - minor
+     - The keeper study adds the single margin with the keeper 2% narrower. A value under 40%
+       is printed as a note.
+     - cells/sizes/tsz_mlfoot4_1.toml: 40.5% sized and 40.3% at -2% at fs_hot
+     - recorded
+   * - S9
+     - The output stage's trip point on PN is bounded only by the input noise rows, and the
+       energy figure holds data static, so the drivers' and the complements' energy is not in
+       the objective.
+     - minor
+     - None yet. The noise rows hold at every corner on the pick, and switching data between
+       compares belongs to the study's energy figure.
+     - mlfoot4_common_noise and mlfoot4_single_noise
+     - open
+   * - S10
+     - The loop runs no DRC or abutment on its candidates.
+     - minor
+     - None in the loop. The check drew both ends of every range, which passed drc, lvs, lef and
+       abutment, and signoff judges the committed pick.
+     - signoff's drawn checks on every landing
+     - accepted
+   * - S11
+     - An infeasible figure was written as 0, and a pick of 0 would make the bench refuse every
+       corner.
+     - minor
+     - The lowest MISS level is kept when a state does not evaluate, and no picks file is
+       written while any corner lacks a delay.
+     - cells/sizes/tsz_mlfoot4_1.loop.txt (K = 2 reads 0.1% and 11%)
+     - closed
+   * - S12
+     - The loop's rewrite drops the reasons of the first sizes, and a test passed a folder of the
+       source tree as the loop's output folder.
+     - minor
+     - The reasons stay in the history of the sizes file, and the loop's reasons are in
+       doc/mlfoot4.rst. The test copies its case into the build folder.
+     - sizing/refused_sizes_are_infeasible
+     - closed
+   * - S13
+     - The loop named its five corners, so a corner added to signoff/tarsize.toml would get no
+       pick.
+     - minor
+     - The loop takes every corner of the limits file and every corner the project file defines.
+     - the loop's start-up
+     - closed
+   * - S14
+     - The delay bench left the plain deck for a script on an incomplete reason: our own sf
+       corners can carry parameters, and a deck can read its temperature.
+     - minor
+     - Kept. ss is locked and can carry no parameter, and a deck default for a parameter that
+       only some corners set depends on how ngspice treats a repeated .param, which signoff's
+       run and plain ngspice answered differently in our probe. The script loads the kit's
+       .spiceinit, not signoff's.
+     - doc/loop.rst, Agreement and provenance
+     - accepted

@@ -68,8 +68,11 @@ bit, both branch devices and the foot in series (1/K_eff is the sum of their L/W
 Sizes
 -----
 
-The hand sizes below were chosen on the schematic with 3 fF on PN and then checked on the
-extracted cell. They stand until the sizing loop re-sizes the cell on its own layout.
+The sizes come from the sizing loop (doc/loop.rst), which started from the first sizes, chosen on the
+schematic and judged every candidate on its extracted layout. The loop moved three classes: the
+precharge PMOS from 0.80 to 0.64 um, the keeper from L = 0.21 to 0.25 um, and the output PMOS
+from 3.36 to 2.28 um. Its run (cells/sizes/tsz_mlfoot4_1.loop.txt, 25 candidates) gives the
+reasons below.
 
 .. list-table::
    :header-rows: 1
@@ -79,25 +82,25 @@ extracted cell. They stand until the sizing loop re-sizes the cell on its own la
      - why
    * - MNA, MNAN, MNBN, MNB
      - 0.52/0.13, 1
-     - the widest NMOS finger the row takes; narrower branches cost 20 to 37 ps at tt
+     - the widest NMOS finger the row takes; 0.48 um was 3.6% to 4.3% worse in delay times energy
    * - MNFOOT
      - 2.08/0.13, 4
-     - the foot is only 0.0625 of the path's 0.5625 in 1/K_eff
+     - three fingers were 0.3% to 0.7% worse
    * - MPC
-     - 0.80/0.13, 2
-     - PN back at 0.9 VDD 339 ps after CLK falls at ss (schematic)
+     - 0.64/0.13, 2
+     - 0.48 um lets MISS reach 13% of VDD at ss in a match after a 0.5 ns CLK low
    * - MPI, MNI
      - 0.30/0.20 and 0.52/0.20, 1
-     - complements that trip low (0.376 VDD at fs_hot), see Noise below
+     - complements that trip low (0.376 VDD at fs_hot), see Noise below; not moved by the loop
    * - MPO, MNO
-     - 3.36/0.13, 3 and 0.30/0.13, 1
-     - high-skew output stage
+     - 2.28/0.13, 3 and 0.30/0.13, 1
+     - high-skew output stage; each 0.12 um step down per finger gained 0.6% to 1.5%
    * - MPF, MNF
      - 0.60/0.13 and 0.30/0.13, 1
-     - feedback inverter
+     - feedback inverter; not moved by the loop
    * - MPK
-     - 0.30/0.21, 1
-     - K = 0.80, at the 0.30 um floor and weakened by length
+     - 0.30/0.25, 1
+     - K = 0.675; at L = 0.27 um the common margin at fs_hot falls to 35.4%
 
 Noise
 -----
@@ -173,9 +176,10 @@ breaks 5.1 um, so the breaks and complements are where a smaller cell must come 
 Figures
 -------
 
-Extracted cell, from ``signoff run signoff/tarsize.toml`` on this tree (benches mlfoot4_delay and
-mlfoot4_noise, CLK an ideal 50 ps ramp, MISS loaded with 10 fF, evaluate held for 1 ns in the
-delay bench and 5 ns in the noise bench).
+Extracted cell, from ``signoff run signoff/tarsize.toml`` on the loop's sizes (benches
+mlfoot4_delay and mlfoot4_noise, CLK an ideal 50 ps ramp, MISS loaded with 10 fF, evaluate held
+for 1 ns in the delay bench and 5 ns in the noise bench). The delays agree with the loop's picks
+to 0.003% or better.
 
 .. list-table::
    :header-rows: 1
@@ -186,34 +190,34 @@ delay bench and 5 ns in the noise bench).
      - single margin
      - MISS at end of evaluate
    * - tt (1.2 V, 25 C)
-     - 212.7, bit 3, B high
+     - 209.2, bit 3, B high
      - 100%
-     - 50.8%
+     - 49.7%
      - 100% of VDD
    * - ss (1.08 V, 125 C)
-     - 358.3, bit 3, B high
+     - 349.1, bit 3, B high
      - 100%
-     - 53.0%
+     - 51.8%
      - 100%
    * - fs_hot (fs, 1.2 V, 125 C)
-     - 208.9, bit 3, B high
+     - 207.0, bit 3, B high
      - 100%
-     - 41.6%
+     - 40.5%
      - 100%
    * - sf_cold (sf, 1.08 V, -40 C)
-     - 342.4, bit 3, B high
+     - 325.0, bit 3, B high
      - 100%
-     - 62.3%
+     - 61.2%
      - 100%
    * - sf_hot (sf, 1.08 V, 125 C)
-     - 284.2, bit 3, B high
+     - 276.2, bit 3, B high
      - 100%
-     - 51.0%
+     - 49.8%
      - 100%
 
 The four bits are drawn alike, so the worst bit differs from the others by well under 1 ps, and
 only the branch type (B high, through A_N and B) is a real difference. The single-side margin at
-fs_hot is 1.6 points above the floor, and the keeper fault depends on that row.
+fs_hot is 0.5 points above the floor, and the keeper fault depends on that row.
 
 Faults
 ------
@@ -232,10 +236,13 @@ Faults
      - lvs
    * - the keeper drawn at half its width, in layout and schematic alike
      - keeper_width_halved.patch
-     - mlfoot4_single_noise at fs_hot
+     - mlfoot4_single_noise at fs_hot (35.5% against 40.5% sized)
+   * - the loop scoring the schematic netlist, its picks made again from those delays
+     - loop_prelayout_netlist.patch
+     - mlfoot4_agreement at sf_cold (5.7%), and the provenance check
 
 A keeper finger of 0.15 um cannot hold a contact, so the row builder draws any finger narrower
 than a contact needs with a pad of contactable diffusion at each of its columns, set back so the
 pad keeps ``Gat_d`` from the narrow gate. The halved keeper is therefore a legal, DRC-clean
-device, and the product keeper stays at 0.30/0.21 um rather than a slower 0.60/0.42 um of the
-same K.
+device, and the product keeper stays at the 0.30 um floor rather than twice as wide and twice
+as long for the same K, which was 8% slower at tt on the first sizes.

@@ -197,16 +197,18 @@ tsz_mlfree4_1 the mismatching rails stay high for the 0.3 ns reset window and th
 fight is part of the figure.
 
 The loop requires a recovery time of at most 0.5 ns at every loop corner, at the CLK transition
-of its evaluate-delay figure. The 0.5 ns is our own target, not a kit figure. A cell that cannot
-meet it goes on the list of misses with its figures, and the target is not moved to fit.
+of its evaluate-delay figure. It also runs the bench below with CLK low for exactly 0.5 ns, and
+MISS must stay under 0.1 VDD in the matching compare, because recovery alone is too short a bound
+(see below). The 0.5 ns is our own target, not a kit figure. A cell that cannot meet it goes on
+the list of misses with its figures, and the target is not moved to fit.
 
 The characteriser writes the fall constraint of a ``min_pulse_width`` group on CLK, as a table
 over CLK transition at the kit's four pulse-width points (0.0186, 0.51636, 1.263 and 2.5074 ns),
 at tt, ss and fs_hot. The value is the larger of the recovery time and the shortest CLK low time
-after which the bench below passes. The recovery time alone is too short. At tt and 0.51636 ns it
-gave 0.416 ns, and the bench then saw MISS reach 0.56 VDD, because with the inputs switching to a
-match as CLK falls, branch nodes that were left low share charge with PN in the next evaluate. OpenSTA then reports it as
-pulse-width slack at every domino CLK pin of tagcmp. In our probe a 0.30 ns low phase against a
+after which the bench below passes. The recovery time alone is too short. On the first sizes,
+at tt and 0.51636 ns, it gave 0.416 ns, and the bench then saw MISS reach 0.56 VDD, because with
+the inputs switching to a match as CLK falls, branch nodes that were left low share charge with
+PN in the next evaluate. OpenSTA then reports it as pulse-width slack at every domino CLK pin of tagcmp. In our probe a 0.30 ns low phase against a
 0.40 ns requirement gave -0.10 ns of slack with edge arcs and no check with combinational ones.
 
 A bench runs an all-mismatch compare, holds CLK low for exactly the Liberty width, switches the

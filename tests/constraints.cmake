@@ -6,10 +6,12 @@ set(constraint_netlist ${PROJECT_SOURCE_DIR}/build/extracted/tsz_mlfoot4_1.spice
 set(constraint_runs ${bench_runs}/constraints)
 set(check_constraints "${python}" ${benches}/check_constraints.py)
 
-# the same netlist with a slow A0 complement, written into the run folder
+# The schematic of the first sizes with a slow A0 complement, written into the run folder. It was built from
+# the extracted netlist until the loop re-sized the cell and moved its kill threshold; the fixed
+# schematic keeps the cases below at 0.372 and 0.378 ns whatever the loop picks.
 set(slow_an0 ${constraint_runs}/slow_an0/slow_an0.spice)
 add_test(NAME mlfoot4_constraints_slow_an0_netlist
-         COMMAND "${python}" ${benches}/slow_an0.py ${constraint_netlist} ${slow_an0})
+         COMMAND "${python}" ${benches}/slow_an0.py ${constraint_cases}/mlfoot4_first_sizes.cdl ${slow_an0})
 set_tests_properties(mlfoot4_constraints_slow_an0_netlist PROPERTIES FIXTURES_SETUP slow_an0)
 
 # copies with one entry changed, each written into its run folder

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes a copy of the extracted tsz_mlfoot4_1 whose A0 complement pulls an0 down slowly."""
+"""Writes a copy of a tsz_mlfoot4_1 netlist whose A0 complement pulls an0 down slowly."""
 
 import argparse
 import re
@@ -20,7 +20,7 @@ def main():
     found = 0
     for k, line in enumerate(lines):
         words = line.split()
-        if len(words) > 5 and words[0].upper().startswith("X") and words[5] == "sg13_lv_nmos" \
+        if len(words) > 5 and words[0][0] in "XxMm" and words[5] == "sg13_lv_nmos" \
                 and words[2] == "A0" and {words[1], words[3]} == {"an0", "VSS"}:
             lines[k] = re.sub(r"\bl=\S+", "l=1u", re.sub(r"\bw=\S+", "w=0.15u", line))
             found += 1

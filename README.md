@@ -1,6 +1,6 @@
 # tarsize
 
-tarsize is a small library of domino equality-compare cells for IHP SG13G2, with the C++17 tool that draws them. The tool reads the kit's own rule table, layer maps and LEF, draws each cell in the 3.78 um row of sg13g2_stdcell, and writes its GDS, LEF and CDL. It then characterises each cell on the netlist extracted from its own layout into Liberty at tt, ss and fs_hot, and writes a Verilog model whose specify block comes from the typical Liberty (doc/charlib.rst). Cells abut the kit's cells and carry their own substrate and well ties, like the kit's.
+tarsize is a small library of domino equality-compare cells for IHP SG13G2, with the C++17 tool that draws them. The tool reads the kit's own rule table, layer maps and LEF, draws each cell in the 3.78 um row of sg13g2_stdcell, and writes its GDS, LEF and CDL. It then characterises each cell on the netlist extracted from its own layout into Liberty at tt, ss and fs_hot, and writes a Verilog model whose specify block comes from the typical Liberty (doc/charlib.rst). Cells abut the kit's cells and carry their own substrate and well ties, like the kit's. The sizes of tsz_mlfoot4_1 come from the tool's sizing loop, which judges every candidate on the netlist extracted from its own layout (doc/loop.rst).
 
 | cell | function | notes |
 | --- | --- | --- |
@@ -12,17 +12,19 @@ The footless and current-mirror match lines, the slices, the domino OR and the s
 
 ## Build and test
 
-The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout's Python module in `$PYTHON_EXE`, ngspice with its shared library (libngspice), Magic, Netgen, OpenROAD, OpenSTA, Yosys, Icarus Verilog, and `signoff`, the sign-off command on the machine's PATH. Debian packages: cmake, g++, make, nlohmann-json3-dev, libtoml11-dev and catch2 (`.ci/run` installs them).
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout's Python module in `$PYTHON_EXE`, ngspice with its shared library (libngspice), Magic, Netgen, OpenROAD, OpenSTA, Yosys, Icarus Verilog, and `signoff`, the sign-off command on the machine's PATH. Debian packages: cmake, g++, make, ccache, nlohmann-json3-dev, libtoml11-dev and catch2 (`.ci/run` installs them). With ccache, every copy of the tree (each fault's) shares one compiler cache in `/tmp/tarsize-ccache`.
 
 On a fresh machine, from the top of the checkout:
 
     make library    # build the tool, draw every cell, extract, characterise, run signoff
     make lib        # draw, extract (signoff extract) and characterise into build/lib
     make test       # build the tool and run the unit tests (runs make lib first if build/lib is empty)
+    make loop       # re-size tsz_mlfoot4_1 on its extracted layout (about 25 minutes on 5 cores)
+    make rescore    # score the committed sizes again, after the generator or the kit changed
 
 `make library` ends with `signoff run signoff/tarsize.toml`. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the best verdict is `SIGNOFF OPEN`, and no release is cut.
 
-`make commit-views` copies the LEF and CDL of a fresh build into `cells/`, and `make commit-lib` copies the Liberty (`cells/lib/tarsize_CORNER.lib`) and Verilog (`cells/verilog`) of a fresh characterisation, where they are committed. Characterisation takes several minutes, most of it the setup and hold searches of tsz_mlfoot4_1. After a change to a cell, `make lib` must run again before `make test`, because the tests read the libraries and netlists in build/. `make template` measures the row template again from the kit's sg13g2_inv_1 and sg13g2_fill_1 into `tech/template.toml`.
+`make commit-views` copies the LEF and CDL of a fresh build into `cells/`, and `make commit-lib` copies the Liberty (`cells/lib/tarsize_CORNER.lib`) and Verilog (`cells/verilog`) of a fresh characterisation, where they are committed. Characterisation takes several minutes, most of it the setup and hold searches of tsz_mlfoot4_1. After a change to a cell, `make lib` must run again before `make test`, because the tests read the libraries and netlists in build/. After a change that moves the layout of tsz_mlfoot4_1, the test agreement/provenance_committed fails until `make rescore` (or `make loop`) has written sizes and picks from the new extraction. `make template` measures the row template again from the kit's sg13g2_inv_1 and sg13g2_fill_1 into `tech/template.toml`.
 
 ## Layout
 
@@ -33,10 +35,11 @@ On a fresh machine, from the top of the checkout:
 | src/circuit | circuit description and CDL writer |
 | src/sim | corners and model lines, the libngspice session, measures on waveforms |
 | src/charlib | characteriser, Liberty reader and writer, Verilog writer |
+| src/sizing | the sizing loop, its figures and its search |
 | src/cells | the row builder and one generator per cell |
 | tech/ | the row template and the script that measures it |
-| cells/ | hand sizes and the committed views (LEF, CDL, Liberty, Verilog) |
-| benches/ | plain ngspice benches |
+| cells/ | sizes (chosen on the schematic, or written by the loop with its picks and report) and the committed views (LEF, CDL, Liberty, Verilog) |
+| benches/ | plain ngspice benches; mlfoot4_delay runs through a script that gives it the loop's pick for its corner |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, our own test inputs, deliberate test bugs |
 | doc/ | design notes and the design review table |
