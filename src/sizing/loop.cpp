@@ -75,12 +75,23 @@ std::string sizes_text(const Sizes &sizes, const std::string &first_line) {
 
 Coord on_grid(double um) { return static_cast<Coord>(std::lround(um * 200)) * 5; }
 
+// one mismatching bit evaluates through MNA, MNBN and the foot in series
+std::vector<std::pair<double, double>> evaluating_path(const Sizes &sizes) {
+    std::vector<std::pair<double, double>> path;
+    for (const char *device : {"MNA", "MNBN", "MNFOOT"})
+        path.emplace_back(static_cast<double>(sizes.at(device).w), static_cast<double>(sizes.at(device).l));
+    return path;
+}
+
+double ratio_of(const Sizes &sizes) {
+    const circuit::DeviceSize &k = sizes.at("MPK");
+    return keeper_ratio(k.w, k.l, evaluating_path(sizes));
+}
+
 }  // namespace
 
 circuit::DeviceSize keeper_for(double k, const Sizes &sizes) {
-    const auto &a = sizes.at("MNA"), &bn = sizes.at("MNBN"), &foot = sizes.at("MNFOOT");
-    double path = keeper_ratio(1, 1, {{a.w, a.l}, {bn.w, bn.l}, {foot.w, foot.l}});  // path's L/W sum
-    double wl = k / path;
+    double wl = k / keeper_ratio(1, 1, evaluating_path(sizes));  // the keeper's W/L for this K
     double w = 0.30, l = w / wl;
     if (l < 0.13) {
         l = 0.13;
@@ -90,11 +101,6 @@ circuit::DeviceSize keeper_for(double k, const Sizes &sizes) {
 }
 
 namespace {
-
-double ratio_of(const Sizes &sizes) {
-    const auto &a = sizes.at("MNA"), &bn = sizes.at("MNBN"), &foot = sizes.at("MNFOOT"), &k = sizes.at("MPK");
-    return keeper_ratio(k.w, k.l, {{a.w, a.l}, {bn.w, bn.l}, {foot.w, foot.l}});
-}
 
 // One move of the free search: a change of one size class by one step, within its range.
 struct Move {
@@ -285,6 +291,8 @@ double Candidate::objective() const {
 Loop::Loop(LoopOptions options) : options_(std::move(options)) {
     if (options_.cell != "tsz_mlfoot4_1") throw std::runtime_error("the loop sizes tsz_mlfoot4_1 only, not " + options_.cell);
     if (options_.pdk_root.empty()) options_.pdk_root = tech::pdk_root_from_env();
+    kit_.emplace(tech::Kit::load(options_.pdk_root, options_.kit));
+    row_.emplace(tech::Template::load(options_.template_file));
     // every corner that signoff runs the rows at, so that each has its pick
     corners_ = sim::read_corners(options_.limits);
     for (const sim::Corner &c : sim::read_defined_corners(options_.project)) corners_.push_back(c);
@@ -307,8 +315,8 @@ Candidate Loop::score(const Sizes &sizes, const std::string &change, Scope scope
     // draw
     fs::path sizes_file = folder / "sizes.toml";
     write_text(sizes_file, sizes_text(sizes, "# candidate " + std::to_string(c.index) + " of tarsize loop: " + change));
-    tech::Kit kit = tech::Kit::load(options_.pdk_root, options_.kit);
-    tech::Template row = tech::Template::load(options_.template_file);
+    const tech::Kit &kit = *kit_;
+    const tech::Template &row = *row_;
     std::optional<cells::CellViews> drawn;
     try {
         drawn.emplace(cells::generators().at(options_.cell)(kit, row, sizes_file));

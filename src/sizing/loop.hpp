@@ -8,6 +8,7 @@
 
 #include "circuit/circuit.hpp"
 #include "sim/corner.hpp"
+#include "tech/tech.hpp"
 #include "sizing/score.hpp"
 
 namespace tarsize::sizing {
@@ -117,6 +118,8 @@ class Loop {
 
     LoopOptions options_;
     std::vector<sim::Corner> corners_;
+    std::optional<tech::Kit> kit_;
+    std::optional<tech::Template> row_;
     std::vector<Candidate> candidates_;
     std::vector<std::string> misses_;
     std::vector<std::string> notes_;

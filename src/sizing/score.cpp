@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <regex>
 #include <sstream>
 
@@ -81,7 +82,8 @@ Scorer::Scorer(sim::Session &session, const sim::Corner &corner, const fs::path 
                int bits, const std::string &kit)
     : session_(session), corner_(corner), pdk_root_(pdk_root), kit_(kit), cell_(cell), bits_(bits) {}
 
-std::vector<std::string> Scorer::header(const std::string &title, const fs::path &netlist) const {
+std::vector<std::string> Scorer::header(const std::string &title, const fs::path &netlist) {
+    ports_ = subckt_ports(netlist, cell_);
     std::vector<std::string> deck{"* tarsize loop " + title + " of " + cell_ + " at " + corner_.name};
     for (const std::string &line : sim::model_lines(corner_, pdk_root_, kit_)) deck.push_back(line);
     deck.push_back(".include \"" + fs::absolute(netlist).string() + "\"");
@@ -89,18 +91,24 @@ std::vector<std::string> Scorer::header(const std::string &title, const fs::path
     return deck;
 }
 
-std::string Scorer::instance(const std::string &name, const std::map<std::string, std::string> &nodes) const {
+std::vector<std::string> Scorer::cell(const std::string &name, const std::string &miss,
+                                      const std::function<std::string(int)> &a,
+                                      const std::function<std::string(int)> &b) const {
+    std::map<std::string, std::string> nodes{{"clk", "clk"}, {"miss", miss}, {"vdd", "vdd"}, {"vss", "0"}};
+    for (int j = 0; j < bits_; ++j) {
+        nodes[bit("a", j)] = a(j);
+        nodes[bit("b", j)] = b(j);
+    }
     std::string line = "x" + name;
     for (const std::string &port : ports_) {
         auto found = nodes.find(port);
         if (found == nodes.end()) throw std::runtime_error(cell_ + ": no node for port " + port);
         line += " " + found->second;
     }
-    return line + " " + cell_;
+    return {line + " " + cell_, "c" + name + " " + miss + " 0 " + number(miss_load)};
 }
 
 Evaluate Scorer::evaluate(const fs::path &netlist) {
-    ports_ = subckt_ports(netlist, cell_);
     double v = corner_.vdd;
     std::vector<std::string> deck = header("evaluate", netlist);
     deck.push_back("vclk clk 0 " + pwl({{0, 0}, {1000 * ps, 0}, {1000 * ps + clk_ramp, v}, {2000 * ps, v},
@@ -112,14 +120,10 @@ Evaluate Scorer::evaluate(const fs::path &netlist) {
     for (const char *side : {"a1b0", "a0b1"})
         for (int i = 0; i < bits_; ++i) {
             std::string state = "bit" + std::to_string(i) + "_" + side;
-            std::map<std::string, std::string> nodes{{"clk", "clk"}, {"miss", "miss_" + state}, {"vdd", "vdd"}, {"vss", "0"}};
-            for (int j = 0; j < bits_; ++j) {
-                nodes[bit("a", j)] = "0";
-                nodes[bit("b", j)] = "0";
-            }
-            nodes[bit(side[1] == '1' ? "a" : "b", i)] = "data";
-            deck.push_back(instance(state, nodes));
-            deck.push_back("c" + state + " miss_" + state + " 0 " + number(miss_load));
+            bool a_side = side[1] == '1';
+            auto a = [&](int j) -> std::string { return a_side && j == i ? "data" : "0"; };
+            auto b = [&](int j) -> std::string { return !a_side && j == i ? "data" : "0"; };
+            for (const std::string &line : cell(state, "miss_" + state, a, b)) deck.push_back(line);
             states.push_back(state);
         }
     deck.push_back(".end");
@@ -157,19 +161,14 @@ Evaluate Scorer::evaluate(const fs::path &netlist) {
 }
 
 Energy Scorer::energy(const fs::path &netlist) {
-    ports_ = subckt_ports(netlist, cell_);
     double v = corner_.vdd;
     std::vector<std::string> deck = header("energy", netlist);
     deck.push_back("vclk clk 0 " + pwl({{0, 0}, {1 * ns, 0}, {1 * ns + clk_ramp, v}, {2 * ns, v}, {2 * ns + clk_ramp, 0},
                                         {3 * ns, 0}, {3 * ns + clk_ramp, v}, {4 * ns, v}, {4 * ns + clk_ramp, 0}}));
     deck.push_back("vhigh high 0 " + number(v));
-    std::map<std::string, std::string> nodes{{"clk", "clk"}, {"miss", "miss"}, {"vdd", "vdd"}, {"vss", "0"}};
-    for (int j = 0; j < bits_; ++j) {
-        nodes[bit("a", j)] = j < bits_ / 2 ? "high" : "0";
-        nodes[bit("b", j)] = "0";
-    }
-    deck.push_back(instance("dut", nodes));
-    deck.push_back("cload miss 0 " + number(miss_load));
+    auto a = [&](int j) -> std::string { return j < bits_ / 2 ? "high" : "0"; };
+    auto b = [](int) -> std::string { return "0"; };
+    for (const std::string &line : cell("dut", "miss", a, b)) deck.push_back(line);
     deck.push_back(".end");
     session_.load("energy", deck);
     session_.tran(5 * ps, 4100 * ps);
@@ -182,19 +181,14 @@ Energy Scorer::energy(const fs::path &netlist) {
 }
 
 NoiseSearch Scorer::noise(const fs::path &netlist, bool common) {
-    ports_ = subckt_ports(netlist, cell_);
     double v = corner_.vdd;
     std::vector<std::string> deck = header(common ? "common_noise" : "single_noise", netlist);
     deck.push_back("vclk clk 0 " + pwl({{0, 0}, {200 * ps, 0}, {250 * ps, v}, {5200 * ps, v}, {5250 * ps, 0}}));
     deck.push_back("va pulse_a 0 0");
     deck.push_back("vb pulse_b 0 0");
-    std::map<std::string, std::string> nodes{{"clk", "clk"}, {"miss", "miss"}, {"vdd", "vdd"}, {"vss", "0"}};
-    for (int j = 0; j < bits_; ++j) {
-        nodes[bit("a", j)] = "pulse_a";
-        nodes[bit("b", j)] = "pulse_b";
-    }
-    deck.push_back(instance("dut", nodes));
-    deck.push_back("cload miss 0 " + number(miss_load));
+    auto a = [](int) -> std::string { return "pulse_a"; };
+    auto b = [](int) -> std::string { return "pulse_b"; };
+    for (const std::string &line : cell("dut", "miss", a, b)) deck.push_back(line);
     deck.push_back(".end");
     std::string name = common ? "common_noise" : "single_noise";
     session_.load(name, deck);
@@ -216,18 +210,13 @@ NoiseSearch Scorer::noise(const fs::path &netlist, bool common) {
 }
 
 double Scorer::recovery(const fs::path &netlist) {
-    ports_ = subckt_ports(netlist, cell_);
     double v = corner_.vdd;
     std::vector<std::string> deck = header("recovery", netlist);
     deck.push_back("vclk clk 0 " + pwl({{0, 0}, {1 * ns, 0}, {1 * ns + clk_ramp, v}, {2 * ns, v}, {2 * ns + clk_ramp, 0}}));
     deck.push_back("vhigh high 0 " + number(v));
-    std::map<std::string, std::string> nodes{{"clk", "clk"}, {"miss", "miss"}, {"vdd", "vdd"}, {"vss", "0"}};
-    for (int j = 0; j < bits_; ++j) {
-        nodes[bit("a", j)] = "high";
-        nodes[bit("b", j)] = "0";
-    }
-    deck.push_back(instance("dut", nodes));
-    deck.push_back("cload miss 0 " + number(miss_load));
+    auto a = [](int) -> std::string { return "high"; };
+    auto b = [](int) -> std::string { return "0"; };
+    for (const std::string &line : cell("dut", "miss", a, b)) deck.push_back(line);
     deck.push_back(".end");
     session_.load("recovery", deck);
     session_.tran(5 * ps, 3 * ns);
@@ -244,7 +233,6 @@ double Scorer::recovery(const fs::path &netlist) {
 }
 
 double Scorer::quiet_peak(const fs::path &netlist, double low) {
-    ports_ = subckt_ports(netlist, cell_);
     double v = corner_.vdd, half = clk_ramp / 2;
     double first = 1 * ns + half, fall = first + 1 * ns, second = fall + low;
     if (low <= clk_ramp) throw std::runtime_error("quiet compare: the CLK low time is shorter than its ramps");
@@ -253,13 +241,9 @@ double Scorer::quiet_peak(const fs::path &netlist, double low) {
     deck.push_back("vclk clk 0 " + pwl({{0, 0}, {first - half, 0}, {first + half, v}, {fall - half, v}, {fall + half, 0},
                                         {second - half, 0}, {second + half, v}}));
     deck.push_back("vdata data 0 " + pwl({{0, v}, {fall, v}, {fall + data_ramp, 0}}));
-    std::map<std::string, std::string> nodes{{"clk", "clk"}, {"miss", "miss"}, {"vdd", "vdd"}, {"vss", "0"}};
-    for (int j = 0; j < bits_; ++j) {
-        nodes[bit("a", j)] = "data";
-        nodes[bit("b", j)] = "0";
-    }
-    deck.push_back(instance("dut", nodes));
-    deck.push_back("cload miss 0 " + number(miss_load));
+    auto a = [](int) -> std::string { return "data"; };
+    auto b = [](int) -> std::string { return "0"; };
+    for (const std::string &line : cell("dut", "miss", a, b)) deck.push_back(line);
     deck.push_back(".end");
     session_.load("quiet_compare", deck);
     session_.tran(5 * ps, second + 1 * ns);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -54,8 +55,13 @@ class Scorer {
     double quiet_peak(const fs::path &netlist, double low);
 
   private:
-    std::vector<std::string> header(const std::string &title, const fs::path &netlist) const;
-    std::string instance(const std::string &name, const std::map<std::string, std::string> &nodes) const;
+    // model lines, the netlist and the supply; reads the cell's ports from the netlist
+    std::vector<std::string> header(const std::string &title, const fs::path &netlist);
+
+    // one instance xNAME with bit j's A and B on a(j) and b(j), and its 10 fF MISS load
+    std::vector<std::string> cell(const std::string &name, const std::string &miss,
+                                  const std::function<std::string(int)> &a,
+                                  const std::function<std::string(int)> &b) const;
 
     sim::Session &session_;
     sim::Corner corner_;
