@@ -11,12 +11,15 @@ TOOL_DIR ?= build/tool
 TOOL := $(TOOL_DIR)/tarsize
 
 # Every copy of the tree (each fault's, say) compiles through one shared compiler cache, so a copy
-# builds only what its patch touches. Paths are taken relative to the copy's root.
+# builds only what its patch touches. Paths are taken relative to the copy's root. The locale stays
+# out of the key because signoff's Python sets LC_CTYPE for the builds it starts, and with it in
+# the key no fault copy found a single object of the main build.
 CCACHE := $(shell command -v ccache 2>/dev/null)
 ifneq ($(CCACHE),)
 export CCACHE_DIR ?= /tmp/tarsize-ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
+export CCACHE_SLOPPINESS := locale
 LAUNCHER := -DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)
 endif
 VIEWS := build/views
@@ -27,8 +30,11 @@ CORNERS := tt ss fs_hot
 
 all: library
 
+# No debug information by default: it made the build tree 358 MB instead of 29 MB, and signoff
+# copies the whole tree for every fault. BUILD_TYPE=RelWithDebInfo gives it back.
+BUILD_TYPE ?= Release
 tool:
-	cmake -S . -B $(TOOL_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo $(LAUNCHER)
+	cmake -S . -B $(TOOL_DIR) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE) -DCMAKE_CXX_FLAGS_RELEASE="-O2 -DNDEBUG" $(LAUNCHER)
 	cmake --build $(TOOL_DIR) -j $(JOBS) $(TOOL_TARGET)
 
 # every cell the tool has a generator for
