@@ -105,9 +105,12 @@ mismatch (delay at most 10% over its settled value) and a change to a match (MIS
 until CLK falls). The settled value is the delay when the same change comes 2 ns before CLK
 rises. A run that starts from the DC state instead charges the foot node further than a real
 precharge does, and the slower delay it gives let late data through: the second simulation
-below found 15% of push-out at the values that start gave. Hold is measured on a change to a mismatch after CLK falls. Every search brackets
-the threshold around the value of the previous table point and bisects to 2 ps, with at most 30
-runs. The table holds the smallest passing value plus 5 ps. At the bare threshold MISS sits right
+below found 15% of push-out at the values that start gave. The DC start was tried again on the
+loop's sizes, by a copy of the characteriser at 84d706b that ran both starts for all 48 settled
+delays of each corner on build/extracted: the DC start was 2.0 to 23.5 ps slower at tt, 5.7 to
+36.4 ps at ss and 3.3 to 18.6 ps at fs_hot, far from the 1 ps that would let it replace the
+simulated lead. Hold is measured on a change to a mismatch after CLK falls. Searches
+are described below. The table holds the smallest passing value plus 5 ps. At the bare threshold MISS sits right
 at 0.1 VDD, and the second simulation below, with its finer step, read 0.101 VDD there at fs_hot;
 its 30%-short runs show that the tables stay tight with the margin. The MISS load is 10 fF and CLK stays high for 1 ns beyond its ramp. A hold run ends 1 ns
 after the data ramp has finished. A0 and B0 stand for their sides. Each other data pin is run at
@@ -119,7 +122,64 @@ The CLK low width is the larger of two figures after an evaluate in which every 
 the time from CLK falling (50%) to PN reaching 0.95 VDD, and the shortest low phase after which
 a matching compare keeps MISS below 0.1 VDD (doc/rules.rst, Precharge recovery), plus 5 ps.
 The second is the larger at fast CLK transitions (at tt and 0.51636 ns, 500 ps against 448 ps of
-recovery on the loop's sizes) and the first at 1.263 ns and above. report.txt gives both.
+recovery on the loop's sizes) and the first at 1.263 ns and above at tt and fs_hot. Where a
+matching compare already works 7 ps short of the recovery (the 5 ps margin and one 2 ps grid
+step), the recovery is the entry whatever the search would find, so the search is left out.
+report.txt gives both figures, or the one run that made the search unnecessary.
+
+Threshold searches
+------------------
+
+Every setup, hold and CLK low width is a search for the smallest passing value of a check that
+fails below its threshold and passes above it. The search runs on a fixed grid, whole multiples
+of 2 ps (1 ps for the other pins' checks), so it lands on the same grid point from wherever it
+starts, and the start only sets how many runs it takes. It tests both ends of a bracket, widens
+the bracket on the side where the threshold lies outside (doubling the step each time, and never
+testing a point twice), and bisects to one grid step. It gives up after 30 runs with the cell,
+corner, pin and table point named.
+
+The bracket comes from the points of the same table found so far. The first point of a table,
+which has none, takes the bracket the searches had before: 8 ps either side of 50 ps for setup
+and of 0 for hold. After that:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 38 22
+
+   * - known points
+     - predicted value
+     - half width
+   * - the point before in the row, and the same two in the row above
+     - the row above's step added to the point before
+     - 4 ps
+   * - two points before in the row (first row)
+     - straight line through them, per table column
+     - 32 ps
+   * - first point of a new row, two rows above it known
+     - straight line through their first points, in transition time
+     - 32 ps, or a fifth of the step if larger
+   * - first point of the second row
+     - the first point above it
+     - 32 ps
+
+The B side of a segment is measured after the A side, and its tables have the A side's shape
+within a few ps, while their own points drift from a straight line by tens of ps. A B-side search
+therefore takes the A-side table's value at the same point plus the B-side table's offset from it
+at the nearest point found, with 4 ps either side (8 ps at its first point). The second side
+state of a setup point, searched only when it fails at the first state's value, starts 8 ps
+either side of 8 ps above that value. A CLK low width search starts at the recovery plus the
+previous transition's excess of the quiet width over the recovery, 16 ps either side (at the first
+transition, around the recovery with 20 ps either side).
+
+The widths were set on the committed tables of tsz_mlfoot4_1 at tt, ss and fs_hot: replayed on
+those thresholds, the rules above take 6.6 runs per search against 9.4 for the old start around
+the previous point's value. The characterisation itself took 6.9 runs per search at tt and
+fs_hot and 7.1 at ss (report.txt of each corner, which lists every search with its runs).
+
+Before this grid, a search stopped when its bracket was no wider than 2 ps by a floating-point
+comparison, and rounding let some searches bisect once more to 1 ps. Those tables sit on an odd
+ps, and the grid moves such entries by 1 ps. The moves are listed with the characterisation in
+doc/ci.rst.
 
 signoff's logic check is given vectors in which the data change only while CLK is low, so it
 simulates none of these constraints. tests/benches/check_constraints.py simulates each of them
@@ -138,7 +198,11 @@ takes twice as long per run.
 The characteriser picks the coarsest of 100, 50, 20, 10, 5 and 2 ps whose delays and transitions
 stay within 1 ps of a run with a 1 ps maximum step, on the cell's main arc at four points: the
 smallest load with transitions of 0.0186, 0.3294 and 1.263 ns, and the largest load with 0.0186
-ns. It does this for every cell at every corner and writes the comparison to
+ns. The largest load first runs once at 100 ps to learn its output transition, which sets its
+window. Started from the small load's transition instead, the 1 ps run of the match line needed
+three more tries before its output settled. The study and the state sweep read delays only and
+run no leakage transients. The leakage states of the Liberty are simulated after the sweep, at
+the table step. It does this for every cell at every corner and writes the comparison to
 build/lib/CORNER/report.txt. One point is not enough: a study at the fastest point alone chose
 100 ps for tsz_pcdrv_4, and signoff's arcs check then found the falling transition 3 ps high (62.1
 against 59.0 ps) at 1.263 ns and 1 fF. The slowest transition (2.5074 ns) is left out of the

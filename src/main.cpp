@@ -100,13 +100,23 @@ int characterise(int argc, char **argv) {
             std::cerr << "tarsize: " << name << " at " << corner.name << ": " << error.what() << "\n";
             return 1;
         }
-        char line[160];
-        std::snprintf(line, sizeof line, "%s %s: %.0f s, %d simulations, step %.0f ps", corner.name.c_str(), name.c_str(),
-                      cell_report.seconds, cell_report.simulations, cell_report.step * 1e12);
-        std::cout << line << std::endl;
-        report << line << "\n";
+        char line[200];
+        std::snprintf(line, sizeof line, "%s %s: %.0f s, %.0f s CPU, %d simulations, step %.0f ps", corner.name.c_str(),
+                      name.c_str(), cell_report.seconds, cell_report.cpu_seconds, cell_report.simulations,
+                      cell_report.step * 1e12);
+        std::string head = line;
+        if (!cell_report.searches.empty()) {
+            int runs = 0;
+            for (const auto &search : cell_report.searches) runs += search.second;
+            std::snprintf(line, sizeof line, ", %zu searches of %.2f runs on average", cell_report.searches.size(),
+                          double(runs) / cell_report.searches.size());
+            head += line;
+        }
+        std::cout << head << std::endl;
+        report << head << "\n";
         for (const std::string &l : cell_report.step_lines) report << "  " << l << "\n";
         for (const std::string &l : cell_report.notes) report << "  " << l << "\n";
+        for (const auto &[what, runs] : cell_report.searches) report << "  search, " << runs << " runs: " << what << "\n";
     }
     write_text(folder / (library.name + ".lib"), charlib::write_liberty(library));
     write_text(folder / "report.txt", report.str());

@@ -9,6 +9,8 @@
 #include <regex>
 #include <sstream>
 
+#include <sys/resource.h>
+
 #include "sim/netlist.hpp"
 
 namespace tarsize::charlib {
@@ -30,6 +32,8 @@ constexpr double settled_lead = 2 * ns;   // data change before CLK for the sett
 // Added to every searched setup, hold and low width. A search stops on the first passing value,
 // where MISS sits right at 0.1 VDD, and a second simulation with a finer step found 0.101 VDD there.
 constexpr double guard = 5e-12;
+constexpr double width_resolution = 2e-12;
+constexpr int search_limit = 30;          // runs of one threshold search
 constexpr double settled_share = 0.02;    // of VDD, for "the output has settled"
 constexpr double quiet_share = 0.1;       // of VDD, the domino pass level
 constexpr int settle_tries = 4;
@@ -129,7 +133,7 @@ class Bench {
   public:
     Bench(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root, const CellSpec &cell,
           CellReport &report)
-        : session_(session), vdd_(corner.vdd), report_(report) {
+        : session_(session), vdd_(corner.vdd), corner_(corner.name), report_(report) {
         std::vector<std::string> ports = subckt_ports(cell.netlist, cell.name);
         std::vector<std::string> deck{"* tarsize characterise " + cell.name + " at " + corner.name};
         for (const std::string &line : sim::model_lines(corner, pdk_root)) deck.push_back(line);
@@ -154,6 +158,7 @@ class Bench {
     }
 
     double vdd() const { return vdd_; }
+    const std::string &corner() const { return corner_; }
     void set_step(double step) { step_ = step; }
     double step() const { return step_; }
 
@@ -203,6 +208,7 @@ class Bench {
 
     sim::Session &session_;
     double vdd_;
+    std::string corner_;
     CellReport &report_;
     double step_ = 1 * ps;
     double load_ = 1e-15;
@@ -325,11 +331,18 @@ void choose_step(Bench &bench, CellReport &report, const Axes &axes, double &est
     const std::vector<double> candidates{100 * ps, 50 * ps, 20 * ps, 10 * ps, 5 * ps, 2 * ps};
     const std::vector<std::pair<std::size_t, std::size_t>> points{{0, 0}, {3, 0}, {5, 0}, {0, axes.loads.size() - 1}};
 
-    // every step sees the same windows, because the precharge delay depends on how long CLK was high
-    bench.set_step(1 * ps);
+    // Every step sees the same windows, because the precharge delay depends on how long CLK was
+    // high. A point with a larger load than the one before finds its output transition at the
+    // coarsest step first: from the small load's estimate its window took four 1 ps runs to settle.
     std::vector<PairMeasure> reference;
     std::vector<double> estimates;
-    for (auto [i, j] : points) {
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        auto [i, j] = points[k];
+        if (k > 0 && j != points[k - 1].second) {
+            bench.set_step(candidates.front());
+            measure(i, j);
+        }
+        bench.set_step(1 * ps);
         estimates.push_back(estimate);
         reference.push_back(measure(i, j));
     }
@@ -399,31 +412,102 @@ std::size_t slowest(const std::vector<double> &delays, const std::string &what) 
     return worst;
 }
 
-double threshold(const std::function<bool(double)> &passes, double guess, double width, double resolution, int limit,
-                 const std::string &what) {
-    int trials = 0;
-    auto trial = [&](double x) {
-        if (++trials > limit) throw MeasureError(what + ": no threshold within " + std::to_string(limit) + " runs");
-        return passes(x);
+Threshold search_threshold(const std::function<bool(double)> &passes, Bracket start, double resolution, int limit,
+                           const std::string &what) {
+    if (!std::isfinite(start.centre) || !std::isfinite(start.half_width) || start.half_width < 0)
+        throw std::runtime_error(what + ": the predicted bracket is not a number");
+    if (!(resolution > 0)) throw std::runtime_error(what + ": the search needs a positive resolution");
+
+    // grid points as whole multiples of the resolution, so that every search lands on the same ones
+    auto below = [&](double x) { return std::floor(x / resolution + 1e-6); };
+    auto above = [&](double x) { return std::ceil(x / resolution - 1e-6); };
+    Threshold result;
+    auto trial = [&](double k) {
+        if (++result.runs > limit)
+            throw MeasureError(what + ": the threshold was not crossed within " + std::to_string(limit) + " runs");
+        return passes(k * resolution);
     };
-    double lo = guess - width, hi = guess + width, step = width;
+
+    double lo = below(start.centre - start.half_width), hi = above(start.centre + start.half_width);
+    if (hi <= lo) hi = lo + 1;
+    double step = hi - lo;
+    bool lo_fails = false;
     while (!trial(hi)) {
         lo = hi;
-        step *= 2;
+        lo_fails = true;
         hi += step;
-    }
-    step = width;
-    while (trial(lo)) {
-        hi = lo;
         step *= 2;
-        lo -= step;
     }
-    while (hi - lo > resolution) {
-        double mid = (lo + hi) / 2;
+    step = hi - lo;
+    while (!lo_fails && trial(lo)) {
+        hi = lo;
+        lo -= step;
+        step *= 2;
+    }
+    while (hi - lo > 1) {
+        double mid = std::floor((lo + hi) / 2);
         if (trial(mid)) hi = mid;
         else lo = mid;
     }
-    return hi;
+    result.value = hi * resolution;
+    return result;
+}
+
+TablePrediction::TablePrediction(std::vector<double> rows, std::vector<double> columns, double first_guess,
+                                 const TablePrediction *twin)
+    : rows_(std::move(rows)), columns_(std::move(columns)), first_guess_(first_guess), twin_(twin),
+      values_(rows_.size(), std::vector<double>(columns_.size(), std::nan(""))) {
+    if (twin_ && (twin_->rows_ != rows_ || twin_->columns_ != columns_))
+        throw std::runtime_error("a constraint table's twin has other axes");
+}
+
+bool TablePrediction::known(std::size_t row, std::size_t column) const {
+    return row < rows_.size() && column < columns_.size() && std::isfinite(values_[row][column]);
+}
+
+double TablePrediction::at(std::size_t row, std::size_t column) const {
+    if (!known(row, column)) throw std::runtime_error("constraint table point " + std::to_string(row) + "," +
+                                                      std::to_string(column) + " is not found yet");
+    return values_[row][column];
+}
+
+void TablePrediction::found(std::size_t row, std::size_t column, double value) {
+    if (row >= rows_.size() || column >= columns_.size()) throw std::runtime_error("constraint table point out of range");
+    if (!std::isfinite(value)) throw std::runtime_error("a constraint table value is not a number");
+    values_[row][column] = value;
+    order_.push_back({row, column});
+}
+
+// The widths come from the committed tables of tsz_mlfoot4_1 at tt, ss and fs_hot: a step along
+// a row of CLK transitions repeats within a few ps from one row to the next, while a new row of
+// data transitions can land hundreds of ps from a straight line through the rows before it.
+Bracket TablePrediction::next(std::size_t i, std::size_t j) const {
+    constexpr double ps = 1e-12;
+    if (order_.empty()) return {twin_ && twin_->known(i, j) ? twin_->at(i, j) : first_guess_, first_half_width};
+
+    auto near = [](std::size_t a, std::size_t b) { return a > b ? a - b : b - a; };
+    if (twin_ && twin_->known(i, j)) {
+        auto nearest = order_.back();
+        for (auto it = order_.rbegin(); it != order_.rend(); ++it)
+            if (near(it->first, i) + near(it->second, j) < near(nearest.first, i) + near(nearest.second, j)) nearest = *it;
+        if (twin_->known(nearest.first, nearest.second))
+            return {twin_->at(i, j) + at(nearest.first, nearest.second) - twin_->at(nearest.first, nearest.second), 4 * ps};
+    }
+
+    // along the row, with the step the row above took
+    if (j >= 1 && i >= 1 && known(i, j - 1) && known(i - 1, j) && known(i - 1, j - 1))
+        return {at(i, j - 1) + at(i - 1, j) - at(i - 1, j - 1), 4 * ps};
+    if (j >= 2 && known(i, j - 1) && known(i, j - 2)) return {2 * at(i, j - 1) - at(i, j - 2), 32 * ps};
+    if (j >= 1 && known(i, j - 1)) return {at(i, j - 1), 32 * ps};
+
+    // a new row, on the straight line through the first points of the two rows before it
+    if (j == 0 && i >= 2 && known(i - 1, 0) && known(i - 2, 0)) {
+        double slope = (at(i - 1, 0) - at(i - 2, 0)) / (rows_[i - 1] - rows_[i - 2]);
+        double shift = slope * (rows_[i] - rows_[i - 1]);
+        return {at(i - 1, 0) + shift, std::max(32 * ps, 0.2 * std::fabs(shift))};
+    }
+    if (i >= 1 && known(i - 1, j)) return {at(i - 1, j), 32 * ps};
+    return {at(order_.back().first, order_.back().second), 32 * ps};
 }
 
 Characteriser::Characteriser(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root)
@@ -537,7 +621,7 @@ class Footed {
             report_.step = step;
         } else {
             choose_step(bench_, report_, axes_, estimate_,
-                        [&](std::size_t i, std::size_t j) { return clock_pair(first, i, j, spec_.name + " step study"); });
+                        [&](std::size_t i, std::size_t j) { return clock_pair(first, i, j, spec_.name + " step study", false); });
         }
         mark("step study");
         std::vector<CompareState> singles;
@@ -547,7 +631,7 @@ class Footed {
         }
         std::vector<double> evaluate, precharge;
         for (const CompareState &s : singles) {
-            PairMeasure m = clock_pair(s, 1, 1, point_text(s, axes_.slews[1], axes_.loads[1]));
+            PairMeasure m = clock_pair(s, 1, 1, point_text(s, axes_.slews[1], axes_.loads[1]), false);
             evaluate.push_back(m.up.delay);
             precharge.push_back(m.down.delay);
             char line[128];
@@ -564,6 +648,7 @@ class Footed {
     }
 
   private:
+    std::string at_corner() const { return spec_.name + " at " + bench_.corner(); }
     std::string a(int i) const { return "A" + std::to_string(i); }
     std::string b(int i) const { return "B" + std::to_string(i); }
     void data(const CompareState &s) {
@@ -603,8 +688,10 @@ class Footed {
         power -= v_ * sim::integral(bench_.source("CLK"), t0, end, spec_.name + ": CLK current");
         return leaks_[key] = power / (end - t0);
     }
-    PairMeasure clock_pair(const CompareState &s, std::size_t i, std::size_t j, const std::string &what) {
-        double up = leak_at(s, true), down = leak_at(s, false);
+    // The step study and the state sweep read delays only, so they leave out the leakage runs.
+    PairMeasure clock_pair(const CompareState &s, std::size_t i, std::size_t j, const std::string &what,
+                           bool energy = true) {
+        double up = energy ? leak_at(s, true) : 0, down = energy ? leak_at(s, false) : 0;
         data(s);
         return edge_pair(bench_, "CLK", spec_.output, true, true, axes_.slews[i], axes_.loads[j], up, down, estimate_,
                          what);
@@ -772,7 +859,9 @@ Cell Footed::run() {
     cell.name = spec_.name;
     cell.area = spec_.area;
 
-    // leakage: precharge, evaluate with a match, evaluate with one mismatch
+    auto [rise_state, fall_state] = sweep();
+
+    // leakage at the table step: precharge, evaluate with a match, evaluate with one mismatch
     leak_precharge_ = leak_at({}, false);
     leak_match_ = leak_at({}, true);
     leak_mismatch_ = leak_at({1, 0}, true);
@@ -780,8 +869,6 @@ Cell Footed::run() {
     cell.leakages = {{"!CLK", to_pw(leak_precharge_)}, {"CLK&" + match, to_pw(leak_match_)},
                      {"CLK&!(" + match + ")", to_pw(leak_mismatch_)}};
     cell.leakage = (cell.leakages[0].value + cell.leakages[1].value + cell.leakages[2].value) / 3;
-
-    auto [rise_state, fall_state] = sweep();
 
     // CLK to MISS tables
     Table rise_delay = delay_table(axes_), rise_slew = rise_delay, fall_delay = rise_delay, fall_slew = rise_delay;
@@ -863,69 +950,57 @@ Cell Footed::run() {
         std::string type;
         Table rise, fall;
     };
-    // Each search starts from a guess extrapolated from the points already measured. Setup
-    // searches the side state that bound at the last point and only checks the other one at
-    // its value, searching it too when it fails there.
-    auto measure_class = [&](int bit, bool a_side) {
+    // Every search starts from a bracket extrapolated from the points of its table found so far,
+    // and the B side's tables take their shape from the A side's. Setup searches the side state
+    // that bound at the last point and only checks the other one at its value, searching it too
+    // when it fails there.
+    using Predictions = std::map<std::string, TablePrediction>;
+    auto search = [&](const std::function<bool(double)> &works, Bracket start, double resolution,
+                      const std::string &what) {
+        Threshold found = search_threshold(works, start, resolution, search_limit, what);
+        report_.searches.push_back({what, found.runs});
+        return found.value;
+    };
+    auto measure_class = [&](int bit, bool a_side, Predictions &own, const Predictions *twins) {
         std::string pin = a_side ? a(bit) : b(bit), partner = a_side ? b(bit) : a(bit);
         Group setup{"setup_rising", constraint_table(axes_), constraint_table(axes_)};
         Group hold{"hold_falling", constraint_table(axes_), constraint_table(axes_)};
-        std::map<std::string, std::vector<std::vector<double>>> found;
-        auto guess = [&](const std::string &key, std::size_t i, std::size_t j, double fallback) {
-            auto &v = found[key];
-            if (v.empty()) v.assign(cs.size(), std::vector<double>(cs.size(), std::nan("")));
-            auto known = [&](std::size_t a, std::size_t b) { return std::isfinite(v[a][b]); };
-            if (i > 0 && j > 0 && known(i, j - 1) && known(i - 1, j) && known(i - 1, j - 1))
-                return v[i][j - 1] + v[i - 1][j] - v[i - 1][j - 1];
-            if (j > 0 && known(i, j - 1)) return v[i][j - 1];
-            if (i > 0 && known(i - 1, j)) return v[i - 1][j];
-            for (const auto &row : v)
-                for (double x : row)
-                    if (std::isfinite(x)) return x;
-            return fallback;
-        };
-        auto search = [&](const std::string &key, std::size_t i, std::size_t j, double fallback,
-                          const std::function<bool(double)> &works, const std::string &what) {
-            double value = threshold(works, guess(key, i, j, fallback), 8 * ps, 2 * ps, 30, what);
-            found[key][i][j] = value;
-            return value;
-        };
+        for (const std::string name : {"setup rise", "setup fall", "hold rise", "hold fall"})
+            own.emplace(name, TablePrediction(cs, cs, name[0] == 's' ? 0.05 * ns : 0, twins ? &twins->at(name) : nullptr));
         std::map<bool, bool> binding{{true, false}, {false, false}};  // partner level that bound last
         for (std::size_t i = 0; i < cs.size(); ++i)
             for (std::size_t j = 0; j < cs.size(); ++j) {
                 for (bool rising : {true, false}) {
+                    const char *edge = rising ? "rising" : "falling";
+                    char point[96];
+                    std::snprintf(point, sizeof point, ", %.4g ns data and %.4g ns CLK transition", cs[i], cs[j]);
                     auto setup_text = [&](bool partner_high) {
-                        char what[160];
-                        std::snprintf(what, sizeof what, "%s setup of %s %s with %s=%d at %.4g/%.4g ns",
-                                      spec_.name.c_str(), pin.c_str(), rising ? "rising" : "falling", partner.c_str(),
-                                      partner_high, cs[i], cs[j]);
-                        return std::string(what);
+                        return at_corner() + ": setup of " + pin + " " + edge + " with " + partner + "=" +
+                               (partner_high ? "1" : "0") + point;
                     };
-                    auto key = [&](bool partner_high) {
-                        return std::string("s") + (rising ? "r" : "f") + (partner_high ? "1" : "0");
-                    };
+                    TablePrediction &setup_table = own.at(rising ? "setup rise" : "setup fall");
                     bool first = binding[rising];
                     DataChange c1{pin, partner, rising, first, cs[i], cs[j]};
                     DataChange c2{pin, partner, rising, !first, cs[i], cs[j]};
-                    double value = search(key(first), i, j, 0.05 * ns, [&](double x) { return setup_works(c1, x); },
+                    double value = search([&](double x) { return setup_works(c1, x); }, setup_table.next(i, j), 2 * ps,
                                           setup_text(first));
                     if (!setup_works(c2, value)) {
-                        double other = search(key(!first), i, j, value, [&](double x) { return setup_works(c2, x); },
-                                              setup_text(!first));
+                        double other = search([&](double x) { return setup_works(c2, x); }, {value + 8 * ps, 8 * ps},
+                                              2 * ps, setup_text(!first));
                         if (other > value) {
                             value = other;
                             binding[rising] = !first;
                         }
                     }
+                    setup_table.found(i, j, value);
                     (rising ? setup.rise : setup.fall).values[i][j] = to_ns(value + guard);
 
                     // only a change to a mismatch can disturb after CLK falls
                     DataChange c{pin, partner, rising, !rising, cs[i], cs[j]};
-                    char what[160];
-                    std::snprintf(what, sizeof what, "%s hold of %s %s at %.4g/%.4g ns", spec_.name.c_str(), pin.c_str(),
-                                  rising ? "rising" : "falling", cs[i], cs[j]);
-                    double held = search(std::string("h") + (rising ? "r" : "f"), i, j, 0,
-                                         [&](double h) { return hold_works(c, h); }, what);
+                    TablePrediction &hold_table = own.at(rising ? "hold rise" : "hold fall");
+                    double held = search([&](double h) { return hold_works(c, h); }, hold_table.next(i, j), 2 * ps,
+                                         at_corner() + ": hold of " + pin + " " + edge + point);
+                    hold_table.found(i, j, held);
                     (rising ? hold.rise : hold.fall).values[i][j] = to_ns(held + guard);
                 }
             }
@@ -938,7 +1013,7 @@ Cell Footed::run() {
         auto cover = [&](Table &t, const std::function<bool(double)> &works, const std::string &what) {
             double value = t.values[1][1] * ns;
             if (works(value)) return;
-            double own = threshold(works, value, 5 * ps, 1 * ps, 30, what) + guard;
+            double own = search(works, {value, 5 * ps}, 1 * ps, what) + guard;
             for (auto &row : t.values)
                 for (double &entry : row) entry += to_ns(own - value);
             char line[160];
@@ -951,15 +1026,16 @@ Cell Footed::run() {
             for (bool partner_high : {false, true}) {
                 DataChange c{pin, partner, rising, partner_high, cs[1], cs[1]};
                 cover(rising ? groups.first.rise : groups.first.fall, [&](double x) { return setup_works(c, x); },
-                      spec_.name + " setup of " + pin + edge + " with " + partner + "=" + std::to_string(partner_high));
+                      at_corner() + ": setup of " + pin + edge + " with " + partner + "=" + std::to_string(partner_high));
             }
             DataChange c{pin, partner, rising, !rising, cs[1], cs[1]};
             cover(rising ? groups.second.rise : groups.second.fall, [&](double x) { return hold_works(c, x); },
-                  spec_.name + " hold of " + pin + edge);
+                  at_corner() + ": hold of " + pin + edge);
         }
     };
+    Predictions a_tables, b_tables;
     for (bool a_side : {true, false}) {
-        auto groups = measure_class(0, a_side);
+        auto groups = a_side ? measure_class(0, true, a_tables, nullptr) : measure_class(0, false, b_tables, &a_tables);
         for (int bit = 1; bit < bits_; ++bit) check_pin(bit, a_side, groups);
         for (int bit = 0; bit < bits_; ++bit) {
             Pin &pin = pins[a_side ? a(bit) : b(bit)];
@@ -978,17 +1054,31 @@ Cell Footed::run() {
     // CLK low width from the recovery of PN after every bit mismatched
     Table width = table("constrained_pin_transition", axes_.width_slews, "", {});
     // The low width is the larger of PN's recovery and the shortest low phase after which a matching
-    // compare stays quiet. The second is the larger: with the inputs switching to a match as CLK
-    // falls, branch nodes left low share charge with PN in the next evaluate.
+    // compare stays quiet. With the inputs switching to a match as CLK falls, branch nodes left low
+    // share charge with PN in the next evaluate. Where a matching compare already works a guard and
+    // a grid step short of the recovery, the recovery is the entry and the search is left out.
+    // Otherwise the search starts where the recovery plus the last point's excess over it predicts.
+    double excess = std::nan("");
     for (std::size_t i = 0; i < axes_.width_slews.size(); ++i) {
         double slew = axes_.width_slews[i];
         double recovered = recovery(slew);
-        char what[128];
-        std::snprintf(what, sizeof what, "%s CLK low width at %.4g ns", spec_.name.c_str(), slew);
-        double quiet = threshold([&](double w) { return width_works(slew, w); }, recovered, 20 * ps, 2 * ps, 30, what);
-        std::snprintf(what, sizeof what, "CLK low width at %.4g ns: PN recovers in %.1f ps, a matching compare needs %.1f ps",
+        auto works = [&](double w) { return width_works(slew, w); };
+        char line[160];
+        double probe = recovered - guard - width_resolution;
+        if (works(probe)) {
+            std::snprintf(line, sizeof line, "CLK low width at %.4g ns: PN recovers in %.1f ps, a matching compare "
+                          "already works at %.1f ps", slew, recovered / ps, probe / ps);
+            report_.notes.push_back(line);
+            width.values[0][i] = to_ns(recovered);
+            continue;
+        }
+        std::snprintf(line, sizeof line, ": CLK low width at %.4g ns CLK transition", slew);
+        Bracket start = std::isfinite(excess) ? Bracket{recovered + excess, 16 * ps} : Bracket{recovered, 20 * ps};
+        double quiet = search(works, start, width_resolution, at_corner() + line);
+        excess = quiet - recovered;
+        std::snprintf(line, sizeof line, "CLK low width at %.4g ns: PN recovers in %.1f ps, a matching compare needs %.1f ps",
                       slew, recovered / ps, quiet / ps);
-        report_.notes.push_back(what);
+        report_.notes.push_back(line);
         width.values[0][i] = to_ns(std::max(recovered, quiet + guard));
     }
     mark("CLK low width");
@@ -1054,14 +1144,27 @@ std::pair<CompareState, CompareState> Characteriser::slowest_states(const CellSp
     return Footed(bench, spec, axes, report).sweep(step);
 }
 
+namespace {
+
+double process_cpu() {
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    auto seconds = [](const timeval &t) { return t.tv_sec + t.tv_usec * 1e-6; };
+    return seconds(usage.ru_utime) + seconds(usage.ru_stime);
+}
+
+}  // namespace
+
 Cell Characteriser::run(const CellSpec &spec, CellReport &report) {
     auto start = std::chrono::steady_clock::now();
+    double cpu_start = process_cpu();
     report = CellReport{};
     report.cell = spec.name;
     Bench bench(session_, corner_, pdk_root_, spec, report);
     Axes axes = axes_for(spec.name);
     Cell cell = footed(spec) ? Footed(bench, spec, axes, report).run() : static_cell(bench, spec, axes, report);
     report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    report.cpu_seconds = process_cpu() - cpu_start;
     return cell;
 }
 

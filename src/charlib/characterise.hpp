@@ -39,7 +39,9 @@ Axes axes_for(const std::string &cell);
 struct CellReport {
     std::string cell;
     double seconds = 0;
+    double cpu_seconds = 0;  // user and system time of the process
     int simulations = 0;
+    std::vector<std::pair<std::string, int>> searches;  // each threshold search and its runs
     double step = 0;                      // chosen maximum transient step, s
     std::vector<std::string> step_lines;  // the comparison against 1 ps
     std::vector<std::string> notes;       // slowest states and other choices
@@ -55,10 +57,47 @@ struct CompareState {
 // is not finite is an error.
 std::size_t slowest(const std::vector<double> &delays, const std::string &what);
 
-// Smallest passing value of a monotone test (fails below, passes at and above), to `resolution`,
-// starting from a bracket around `guess`. At most `limit` trials; an unbracketed search throws.
-double threshold(const std::function<bool(double)> &passes, double guess, double width, double resolution,
-                 int limit, const std::string &what);
+// Where a threshold search starts: centre minus and plus the half width.
+struct Bracket {
+    double centre = 0;
+    double half_width = 0;
+};
+
+struct Threshold {
+    double value = 0;
+    int runs = 0;
+};
+
+// Smallest passing point on the grid of `resolution` (whole multiples of it) of a monotone test
+// that fails below its threshold and passes at and above it. The bracket is snapped out to the
+// grid and widened on the side where the threshold lies outside it, then bisected. Because the
+// grid is fixed, the value does not depend on where the search started. At most `limit` runs.
+Threshold search_threshold(const std::function<bool(double)> &passes, Bracket start, double resolution, int limit,
+                           const std::string &what);
+
+// Brackets for the points of one constraint table, extrapolated from its points found so far.
+// A table with a finished twin of the same shape (the other side of the segment) takes the
+// twin's steps between points and its own offset from the twin instead.
+class TablePrediction {
+  public:
+    // the first point of a table, with no neighbour, searches this bracket
+    static constexpr double first_half_width = 8e-12;
+
+    TablePrediction(std::vector<double> rows, std::vector<double> columns, double first_guess,
+                    const TablePrediction *twin = nullptr);
+
+    Bracket next(std::size_t row, std::size_t column) const;
+    void found(std::size_t row, std::size_t column, double value);
+    bool known(std::size_t row, std::size_t column) const;
+    double at(std::size_t row, std::size_t column) const;
+
+  private:
+    std::vector<double> rows_, columns_;
+    double first_guess_;
+    const TablePrediction *twin_;
+    std::vector<std::vector<double>> values_;
+    std::vector<std::pair<std::size_t, std::size_t>> order_;
+};
 
 class Characteriser {
   public:

@@ -84,17 +84,110 @@ TEST_CASE("the slowest state is the largest delay, in either order") {
     CHECK_THROWS_WITH(charlib::slowest({1e-10, std::nan("")}, "garbled"), ContainsSubstring("not a number"));
 }
 
-TEST_CASE("the threshold search finds a step from either side and gives up past its count") {
-    auto step_at = [](double edge) { return [edge](double x) { return x >= edge; }; };
-    CHECK(charlib::threshold(step_at(0.1234), 0.0, 0.02, 0.001, 30, "far above") == Catch::Approx(0.1234).margin(0.001));
-    CHECK(charlib::threshold(step_at(-0.3), 0.0, 0.02, 0.001, 30, "far below") == Catch::Approx(-0.3).margin(0.001));
-    double found = charlib::threshold(step_at(0.05), 0.05, 0.02, 0.001, 30, "at the guess");
-    CHECK(found >= 0.05);
-    CHECK(found - 0.05 <= 0.001);
-    CHECK_THROWS_WITH(charlib::threshold([](double) { return false; }, 0, 0.02, 0.001, 12, "never works"),
-                      ContainsSubstring("never works"));
-    CHECK_THROWS_WITH(charlib::threshold([](double) { return true; }, 0, 0.02, 0.001, 12, "always works"),
-                      ContainsSubstring("always works"));
+namespace {
+
+constexpr double ps = 1e-12;
+
+// a stand-in check that passes at and above `edge`, counting its runs
+struct StepAt {
+    double edge;
+    int runs = 0;
+    bool operator()(double x) {
+        ++runs;
+        return x >= edge;
+    }
+};
+
+charlib::Threshold search_step(double edge, charlib::Bracket start, const std::string &what = "stand-in") {
+    StepAt step{edge};
+    return charlib::search_threshold(std::ref(step), start, 2 * ps, 30, what);
+}
+
+}  // namespace
+
+// The grid is whole multiples of 2 ps, so a threshold of 101.3 ps is found as 102 ps from any start.
+TEST_CASE("the bracket search finds the threshold inside its bracket in five runs") {
+    charlib::Threshold found = search_step(101.3 * ps, {100 * ps, 8 * ps});
+    CHECK(found.value == Catch::Approx(102 * ps).margin(1e-15));
+    CHECK(found.runs == 5);
+}
+
+TEST_CASE("the bracket search takes a threshold on either edge of its bracket") {
+    charlib::Threshold upper = search_step(108 * ps, {100 * ps, 8 * ps});
+    CHECK(upper.value == Catch::Approx(108 * ps).margin(1e-15));
+    charlib::Threshold lower = search_step(92 * ps, {100 * ps, 8 * ps});
+    CHECK(lower.value == Catch::Approx(92 * ps).margin(1e-15));
+}
+
+TEST_CASE("the bracket search widens past either edge and finds the same threshold") {
+    charlib::Threshold centred = search_step(109 * ps, {109 * ps, 8 * ps});
+    charlib::Threshold above = search_step(109 * ps, {100 * ps, 8 * ps});
+    CHECK(above.value == Catch::Approx(centred.value).margin(1e-15));
+    CHECK(above.value == Catch::Approx(110 * ps).margin(1e-15));
+
+    charlib::Threshold below_centred = search_step(90.5 * ps, {90.5 * ps, 8 * ps});
+    charlib::Threshold below = search_step(90.5 * ps, {100 * ps, 8 * ps});
+    CHECK(below.value == Catch::Approx(below_centred.value).margin(1e-15));
+    CHECK(below.value == Catch::Approx(92 * ps).margin(1e-15));
+
+    // far outside, both ways
+    CHECK(search_step(1751 * ps, {50 * ps, 8 * ps}).value == Catch::Approx(1752 * ps).margin(1e-15));
+    CHECK(search_step(-1360 * ps, {0, 8 * ps}).value == Catch::Approx(-1360 * ps).margin(1e-15));
+}
+
+TEST_CASE("the first point of a table searches the full bracket around its first guess") {
+    std::vector<double> axis{0.0186, 0.51636, 2.5074};
+    charlib::TablePrediction table(axis, axis, 50 * ps);
+    charlib::Bracket first = table.next(0, 0);
+    CHECK(first.centre == Catch::Approx(50 * ps));
+    CHECK(first.half_width == Catch::Approx(8 * ps));
+    CHECK(first.half_width == Catch::Approx(charlib::TablePrediction::first_half_width));
+}
+
+TEST_CASE("a table predicts its next point from the points found so far") {
+    std::vector<double> axis{0.0186, 0.51636, 2.5074};
+    charlib::TablePrediction table(axis, axis, 50 * ps);
+    table.found(0, 0, -36 * ps);
+    table.found(0, 1, -128 * ps);
+    // along the row, on the line through the two points before
+    CHECK(table.next(0, 2).centre == Catch::Approx(-220 * ps));
+    table.found(0, 2, -244 * ps);
+    table.found(1, 0, 274 * ps);
+    // the step of the row above
+    CHECK(table.next(1, 1).centre == Catch::Approx(182 * ps));
+    CHECK(table.next(1, 1).half_width == Catch::Approx(4 * ps));
+    table.found(1, 1, 150 * ps);
+    table.found(1, 2, 6 * ps);
+    // a new row on the line through the first points of the two rows before, in transition
+    double slope = (274 + 36) / (0.51636 - 0.0186);
+    CHECK(table.next(2, 0).centre == Catch::Approx((274 + slope * (2.5074 - 0.51636)) * ps));
+    CHECK(table.next(2, 0).half_width == Catch::Approx(0.2 * slope * (2.5074 - 0.51636) * ps));
+
+    // the twin gives the shape, and the table its own offset
+    charlib::TablePrediction twin(axis, axis, 50 * ps, &table);
+    CHECK(twin.next(1, 1).centre == Catch::Approx(150 * ps));
+    twin.found(0, 0, -22 * ps);
+    CHECK(twin.next(1, 2).centre == Catch::Approx(20 * ps));
+    CHECK(twin.next(1, 2).half_width == Catch::Approx(4 * ps));
+}
+
+TEST_CASE("a prediction that is not a number stops the search") {
+    CHECK_THROWS_WITH(search_step(100 * ps, {std::nan(""), 8 * ps}, "tsz_mlfoot4_1 at tt: hold of A0 rising"),
+                      ContainsSubstring("tsz_mlfoot4_1 at tt: hold of A0 rising: the predicted bracket is not a number"));
+    CHECK_THROWS_WITH(search_step(100 * ps, {100 * ps, std::nan("")}, "half width"), ContainsSubstring("not a number"));
+    std::vector<double> axis{0.0186, 0.51636, 2.5074};
+    charlib::TablePrediction table(axis, axis, 0);
+    CHECK_THROWS_WITH(table.found(0, 0, std::nan("")), ContainsSubstring("not a number"));
+}
+
+TEST_CASE("a threshold never crossed within the count stops with the pin, point and corner named") {
+    const std::string what = "tsz_mlfoot4_1 at ss: setup of B0 rising with A0=1, 2.507 ns data and 0.0186 ns CLK transition";
+    auto never = [](double) { return false; };
+    CHECK_THROWS_WITH(charlib::search_threshold(never, {50 * ps, 8 * ps}, 2 * ps, 12, what),
+                      ContainsSubstring(what + ": the threshold was not crossed within 12 runs"));
+    auto always = [](double) { return true; };
+    CHECK_THROWS_WITH(charlib::search_threshold(always, {50 * ps, 8 * ps}, 2 * ps, 12, what),
+                      ContainsSubstring("not crossed within 12 runs"));
 }
 
 TEST_CASE("load axes follow the kit's cells of the same drive") {
