@@ -17,13 +17,13 @@ module tsz_mlfoot4_1 (A0, A1, A2, A3, B0, B1, B2, B3, CLK, MISS);
   specify
     (CLK => MISS) = (0.2724, 0.3521);  // tarsize_tt: rising_edge cell_rise (0.0966, 0.0234), falling_edge cell_fall (0.0966, 0.0234)
     $setup(A0, posedge CLK, 0.1550);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
-    $hold(negedge CLK, A0, -0.3600);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
+    $hold(negedge CLK, A0, -0.3590);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $setup(A1, posedge CLK, 0.1550);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
-    $hold(negedge CLK, A1, -0.3600);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
+    $hold(negedge CLK, A1, -0.3590);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $setup(A2, posedge CLK, 0.1550);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
-    $hold(negedge CLK, A2, -0.3600);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
+    $hold(negedge CLK, A2, -0.3590);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $setup(A3, posedge CLK, 0.1550);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
-    $hold(negedge CLK, A3, -0.3600);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
+    $hold(negedge CLK, A3, -0.3590);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $setup(B0, posedge CLK, 0.1350);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $hold(negedge CLK, B0, -0.3470);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $setup(B1, posedge CLK, 0.1350);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
@@ -32,6 +32,6 @@ module tsz_mlfoot4_1 (A0, A1, A2, A3, B0, B1, B2, B3, CLK, MISS);
     $hold(negedge CLK, B2, -0.3470);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $setup(B3, posedge CLK, 0.1350);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $hold(negedge CLK, B3, -0.3470);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
-    $width(negedge CLK, 0.5046);  // tarsize_tt: min_pulse_width fall_constraint (0.51636)
+    $width(negedge CLK, 0.5050);  // tarsize_tt: min_pulse_width fall_constraint (0.51636)
   endspecify
 endmodule
