@@ -96,7 +96,11 @@ tsz_mlfoot4_1 gets the arcs and checks of doc/rules.rst (Timing arcs and checks)
        at ss found PN part way down at 23.8 nW against 4.6 nW.
 
 The slowest state of each CLK edge is found once per corner by a sweep over the eight
-single-mismatch states at 0.0966 ns and 0.0234 pF, and the whole table is filled at it. A test
+single-mismatch states at 0.0966 ns and 0.0234 pF, and the whole table is filled at it. The
+precharge delays of the eight states tie within 0.1 ps, so we tried filling the precharge tables
+at the evaluate state too, which would save 49 runs a corner. The delays and transitions stayed
+within 0.2 ps, but the precharge energy moved by 3.7% at tt and 4.1% at fs_hot (a characterisation
+run with that change against the committed libraries), so each edge keeps its own state. A test
 runs the sweep on two stand-in cells with a weaker branch in different bits and polarities, and
 each must come out slowest.
 
@@ -152,6 +156,9 @@ and of 0 for hold. After that:
    * - the point before in the row, and the same two in the row above
      - the row above's step added to the point before
      - 4 ps
+   * - the point before in the first row, and the other data edge's table there
+     - the other edge's step added to the point before
+     - 4 ps
    * - two points before in the row (first row)
      - straight line through them, per table column
      - 32 ps
@@ -165,16 +172,22 @@ and of 0 for hold. After that:
 The B side of a segment is measured after the A side, and its tables have the A side's shape
 within a few ps, while their own points drift from a straight line by tens of ps. A B-side search
 therefore takes the A-side table's value at the same point plus the B-side table's offset from it
-at the nearest point found, with 4 ps either side (8 ps at its first point). The second side
-state of a setup point, searched only when it fails at the first state's value, starts 8 ps
-either side of 8 ps above that value. A CLK low width search starts at the recovery plus the
+at the nearest point found, with 4 ps either side (8 ps at its first point). Along the first
+row, the falling-edge tables of a side take their steps from the rising-edge table of the same
+check, which is found first at every point: the step along CLK transition comes from the CLK
+edge and the foot, whichever way the data moved. Setup searches first the side state that turns
+the change into a mismatch, which bound at every point of the committed tables. The other state,
+searched only when it fails at the first state's value, starts from that value as a known
+failing lower edge, 16 ps wide. A CLK low width search starts at the recovery plus the
 previous transition's excess of the quiet width over the recovery, 16 ps either side (at the first
 transition, around the recovery with 20 ps either side).
 
 The widths were set on the committed tables of tsz_mlfoot4_1 at tt, ss and fs_hot: replayed on
-those thresholds, the rules above take 6.6 runs per search against 9.4 for the old start around
-the previous point's value. The characterisation itself took 6.9 runs per search at tt and
-fs_hot and 7.1 at ss (report.txt of each corner, which lists every search with its runs).
+those thresholds, the rules above take 6.4 runs per search against 9.4 for the old start around
+the previous point's value. The characterisation itself took 6.4 runs per search at tt and
+fs_hot and 6.5 at ss (report.txt of each corner, which lists every search with its runs). The
+first points of the A side's tables and the first points of their new rows take 8 to 14 runs,
+because nothing found before them tells how far a new data transition moves the threshold.
 
 Before this grid, a search stopped when its bracket was no wider than 2 ps by a floating-point
 comparison, and rounding let some searches bisect once more to 1 ps. Those tables sit on an odd
@@ -198,9 +211,10 @@ takes twice as long per run.
 The characteriser picks the coarsest of 100, 50, 20, 10, 5 and 2 ps whose delays and transitions
 stay within 1 ps of a run with a 1 ps maximum step, on the cell's main arc at four points: the
 smallest load with transitions of 0.0186, 0.3294 and 1.263 ns, and the largest load with 0.0186
-ns. The largest load first runs once at 100 ps to learn its output transition, which sets its
-window. Started from the small load's transition instead, the 1 ps run of the match line needed
-three more tries before its output settled. The study and the state sweep read delays only and
+ns. The largest load first runs at 100 ps to find the window that its output settles in, and its
+1 ps run and every candidate start with that window. Started from the small load's transition,
+the match line's 1 ps run needed three tries more before its output settled, and so did every
+candidate. The study and the state sweep read delays only and
 run no leakage transients. The leakage states of the Liberty are simulated after the sweep, at
 the table step. It does this for every cell at every corner and writes the comparison to
 build/lib/CORNER/report.txt. One point is not enough: a study at the fastest point alone chose

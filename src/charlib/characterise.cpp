@@ -220,7 +220,8 @@ struct EdgeMeasure {
     double delay = 0, transition = 0, energy = 0, charge = 0;
 };
 struct PairMeasure {
-    EdgeMeasure up, down;  // input rising, then falling
+    EdgeMeasure up, down;     // input rising, then falling
+    double settled_estimate;  // the estimate whose window the output settled in
 };
 
 Points pulse(double t1, double t2, double ramp, double low, double high) {
@@ -257,7 +258,8 @@ PairMeasure edge_pair(Bench &bench, const std::string &input, const std::string 
 
         Waveform in = bench.v(input);
         Waveform current = bench.source(input);
-        PairMeasure m;
+        PairMeasure m{};
+        m.settled_estimate = estimate;
         auto edge = [&](double from, double to, bool in_rises, EdgeMeasure &e, double leak) {
             double t_in = sim::crossing(in, v / 2, in_rises ? Edge::Rise : Edge::Fall, from, what + ": " + input + " at 50%");
             if (switching) {
@@ -332,15 +334,15 @@ void choose_step(Bench &bench, CellReport &report, const Axes &axes, double &est
     const std::vector<std::pair<std::size_t, std::size_t>> points{{0, 0}, {3, 0}, {5, 0}, {0, axes.loads.size() - 1}};
 
     // Every step sees the same windows, because the precharge delay depends on how long CLK was
-    // high. A point with a larger load than the one before finds its output transition at the
-    // coarsest step first: from the small load's estimate its window took four 1 ps runs to settle.
+    // high. A point with a larger load than the one before finds the window its output settles in
+    // at the coarsest step first: from the small load's estimate it took four 1 ps runs.
     std::vector<PairMeasure> reference;
     std::vector<double> estimates;
     for (std::size_t k = 0; k < points.size(); ++k) {
         auto [i, j] = points[k];
         if (k > 0 && j != points[k - 1].second) {
             bench.set_step(candidates.front());
-            measure(i, j);
+            estimate = measure(i, j).settled_estimate;
         }
         bench.set_step(1 * ps);
         estimates.push_back(estimate);
@@ -431,7 +433,7 @@ Threshold search_threshold(const std::function<bool(double)> &passes, Bracket st
     double lo = below(start.centre - start.half_width), hi = above(start.centre + start.half_width);
     if (hi <= lo) hi = lo + 1;
     double step = hi - lo;
-    bool lo_fails = false;
+    bool lo_fails = start.low_fails;
     while (!trial(hi)) {
         lo = hi;
         lo_fails = true;
@@ -454,11 +456,12 @@ Threshold search_threshold(const std::function<bool(double)> &passes, Bracket st
 }
 
 TablePrediction::TablePrediction(std::vector<double> rows, std::vector<double> columns, double first_guess,
-                                 const TablePrediction *twin)
+                                 const TablePrediction *twin, const TablePrediction *partner)
     : rows_(std::move(rows)), columns_(std::move(columns)), first_guess_(first_guess), twin_(twin),
-      values_(rows_.size(), std::vector<double>(columns_.size(), std::nan(""))) {
-    if (twin_ && (twin_->rows_ != rows_ || twin_->columns_ != columns_))
-        throw std::runtime_error("a constraint table's twin has other axes");
+      partner_(partner), values_(rows_.size(), std::vector<double>(columns_.size(), std::nan(""))) {
+    for (const TablePrediction *other : {twin_, partner_})
+        if (other && (other->rows_ != rows_ || other->columns_ != columns_))
+            throw std::runtime_error("a constraint table's twin or partner has other axes");
 }
 
 bool TablePrediction::known(std::size_t row, std::size_t column) const {
@@ -479,8 +482,9 @@ void TablePrediction::found(std::size_t row, std::size_t column, double value) {
 }
 
 // The widths come from the committed tables of tsz_mlfoot4_1 at tt, ss and fs_hot: a step along
-// a row of CLK transitions repeats within a few ps from one row to the next, while a new row of
-// data transitions can land hundreds of ps from a straight line through the rows before it.
+// a row of CLK transitions repeats within a few ps from one row to the next, and from one data edge
+// to the other in the first row, while a new row of data transitions can land hundreds of ps from
+// a straight line through the rows before it.
 Bracket TablePrediction::next(std::size_t i, std::size_t j) const {
     constexpr double ps = 1e-12;
     if (order_.empty()) return {twin_ && twin_->known(i, j) ? twin_->at(i, j) : first_guess_, first_half_width};
@@ -494,9 +498,11 @@ Bracket TablePrediction::next(std::size_t i, std::size_t j) const {
             return {twin_->at(i, j) + at(nearest.first, nearest.second) - twin_->at(nearest.first, nearest.second), 4 * ps};
     }
 
-    // along the row, with the step the row above took
+    // along the row, with the step the row above took, or in the first row the partner's step
     if (j >= 1 && i >= 1 && known(i, j - 1) && known(i - 1, j) && known(i - 1, j - 1))
         return {at(i, j - 1) + at(i - 1, j) - at(i - 1, j - 1), 4 * ps};
+    if (j >= 1 && i == 0 && known(0, j - 1) && partner_ && partner_->known(0, j) && partner_->known(0, j - 1))
+        return {at(0, j - 1) + partner_->at(0, j) - partner_->at(0, j - 1), 4 * ps};
     if (j >= 2 && known(i, j - 1) && known(i, j - 2)) return {2 * at(i, j - 1) - at(i, j - 2), 32 * ps};
     if (j >= 1 && known(i, j - 1)) return {at(i, j - 1), 32 * ps};
 
@@ -952,8 +958,8 @@ Cell Footed::run() {
     };
     // Every search starts from a bracket extrapolated from the points of its table found so far,
     // and the B side's tables take their shape from the A side's. Setup searches the side state
-    // that bound at the last point and only checks the other one at its value, searching it too
-    // when it fails there.
+    // that bound at the last point, at first the one that makes a mismatch, and only checks the
+    // other one at its value, searching it too when it fails there.
     using Predictions = std::map<std::string, TablePrediction>;
     auto search = [&](const std::function<bool(double)> &works, Bracket start, double resolution,
                       const std::string &what) {
@@ -965,9 +971,14 @@ Cell Footed::run() {
         std::string pin = a_side ? a(bit) : b(bit), partner = a_side ? b(bit) : a(bit);
         Group setup{"setup_rising", constraint_table(axes_), constraint_table(axes_)};
         Group hold{"hold_falling", constraint_table(axes_), constraint_table(axes_)};
-        for (const std::string name : {"setup rise", "setup fall", "hold rise", "hold fall"})
-            own.emplace(name, TablePrediction(cs, cs, name[0] == 's' ? 0.05 * ns : 0, twins ? &twins->at(name) : nullptr));
-        std::map<bool, bool> binding{{true, false}, {false, false}};  // partner level that bound last
+        for (const std::string check : {"setup", "hold"}) {
+            double first = check == "setup" ? 0.05 * ns : 0;
+            own.emplace(check + " rise", TablePrediction(cs, cs, first, twins ? &twins->at(check + " rise") : nullptr));
+            own.emplace(check + " fall", TablePrediction(cs, cs, first, twins ? &twins->at(check + " fall") : nullptr,
+                                                         &own.at(check + " rise")));
+        }
+        // partner level that bound last, starting with the one that makes a mismatch
+        std::map<bool, bool> binding{{true, false}, {false, true}};
         for (std::size_t i = 0; i < cs.size(); ++i)
             for (std::size_t j = 0; j < cs.size(); ++j) {
                 for (bool rising : {true, false}) {
@@ -985,8 +996,8 @@ Cell Footed::run() {
                     double value = search([&](double x) { return setup_works(c1, x); }, setup_table.next(i, j), 2 * ps,
                                           setup_text(first));
                     if (!setup_works(c2, value)) {
-                        double other = search([&](double x) { return setup_works(c2, x); }, {value + 8 * ps, 8 * ps},
-                                              2 * ps, setup_text(!first));
+                        double other = search([&](double x) { return setup_works(c2, x); },
+                                              {value + 8 * ps, 8 * ps, true}, 2 * ps, setup_text(!first));
                         if (other > value) {
                             value = other;
                             binding[rising] = !first;

@@ -57,10 +57,12 @@ struct CompareState {
 // is not finite is an error.
 std::size_t slowest(const std::vector<double> &delays, const std::string &what);
 
-// Where a threshold search starts: centre minus and plus the half width.
+// Where a threshold search starts: centre minus and plus the half width. low_fails says that the
+// lower edge is already known to fail, so it is not run again.
 struct Bracket {
     double centre = 0;
     double half_width = 0;
+    bool low_fails = false;
 };
 
 struct Threshold {
@@ -77,14 +79,15 @@ Threshold search_threshold(const std::function<bool(double)> &passes, Bracket st
 
 // Brackets for the points of one constraint table, extrapolated from its points found so far.
 // A table with a finished twin of the same shape (the other side of the segment) takes the
-// twin's steps between points and its own offset from the twin instead.
+// twin's steps between points and its own offset from the twin instead. A table with a partner
+// (the other data edge of the same check) takes the partner's steps along its first row.
 class TablePrediction {
   public:
     // the first point of a table, with no neighbour, searches this bracket
     static constexpr double first_half_width = 8e-12;
 
     TablePrediction(std::vector<double> rows, std::vector<double> columns, double first_guess,
-                    const TablePrediction *twin = nullptr);
+                    const TablePrediction *twin = nullptr, const TablePrediction *partner = nullptr);
 
     Bracket next(std::size_t row, std::size_t column) const;
     void found(std::size_t row, std::size_t column, double value);
@@ -94,7 +97,7 @@ class TablePrediction {
   private:
     std::vector<double> rows_, columns_;
     double first_guess_;
-    const TablePrediction *twin_;
+    const TablePrediction *twin_, *partner_;
     std::vector<std::vector<double>> values_;
     std::vector<std::pair<std::size_t, std::size_t>> order_;
 };

@@ -171,6 +171,31 @@ TEST_CASE("a table predicts its next point from the points found so far") {
     CHECK(twin.next(1, 2).half_width == Catch::Approx(4 * ps));
 }
 
+TEST_CASE("a lower edge known to fail is not run again") {
+    charlib::Threshold known = search_step(101.3 * ps, {100 * ps, 8 * ps, true});
+    charlib::Threshold unknown = search_step(101.3 * ps, {100 * ps, 8 * ps});
+    CHECK(known.value == Catch::Approx(unknown.value).margin(1e-15));
+    CHECK(known.runs == unknown.runs - 1);
+}
+
+TEST_CASE("a table takes its partner's steps along the first row") {
+    std::vector<double> axis{0.0186, 0.51636, 2.5074};
+    charlib::TablePrediction rise(axis, axis, 50 * ps);
+    rise.found(0, 0, -36 * ps);
+    rise.found(0, 1, -128 * ps);
+    rise.found(0, 2, -244 * ps);
+    charlib::TablePrediction fall(axis, axis, 50 * ps, nullptr, &rise);
+    CHECK(fall.next(0, 0).centre == Catch::Approx(50 * ps));
+    fall.found(0, 0, 40 * ps);
+    CHECK(fall.next(0, 1).centre == Catch::Approx(-52 * ps));
+    CHECK(fall.next(0, 1).half_width == Catch::Approx(4 * ps));
+    fall.found(0, 1, -54 * ps);
+    CHECK(fall.next(0, 2).centre == Catch::Approx(-170 * ps));
+    // the second row goes by the table's own first points
+    fall.found(0, 2, -168 * ps);
+    CHECK(fall.next(1, 0).centre == Catch::Approx(40 * ps));
+}
+
 TEST_CASE("a prediction that is not a number stops the search") {
     CHECK_THROWS_WITH(search_step(100 * ps, {std::nan(""), 8 * ps}, "tsz_mlfoot4_1 at tt: hold of A0 rising"),
                       ContainsSubstring("tsz_mlfoot4_1 at tt: hold of A0 rising: the predicted bracket is not a number"));
