@@ -185,9 +185,9 @@ transition, around the recovery with 20 ps either side).
 The widths were set on the committed tables of tsz_mlfoot4_1 at tt, ss and fs_hot: replayed on
 those thresholds, the rules above take 6.4 runs per search against 9.4 for the old start around
 the previous point's value. The characterisation itself took 6.4 runs per search at tt and
-fs_hot and 6.5 at ss (report.txt of each corner, which lists every search with its runs). The
-first points of the A side's tables and the first points of their new rows take 8 to 14 runs,
-because nothing found before them tells how far a new data transition moves the threshold.
+fs_hot and 6.5 at ss (report.txt of each corner, which lists every search with its runs). Most
+runs go to the A side's first row and to the first point of each new row (up to 14 runs), since
+nothing found before them tells how far a slower CLK or data transition moves the threshold.
 
 Before this grid, a search stopped when its bracket was no wider than 2 ps by a floating-point
 comparison, and rounding let some searches bisect once more to 1 ps. Those tables sit on an odd
