@@ -68,12 +68,17 @@ lib: extract
 	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix lib-,$(CORNERS))
 	$(TOOL) verilog --lib $(LIB)/tt/tarsize_tt.lib --out $(LIB)/verilog
 
+# The transient step of each cell is studied once on its extracted netlist and recorded in
+# cells/lib/steps_CORNER.toml. A record of another netlist, or none, makes the study run again, and
+# signoff's rebuilt check then fails until the new record is committed. STUDY=1 ignores the records.
+STEPS = $(if $(STUDY),,$(wildcard cells/lib/steps_$*.toml))
 lib-%:
-	OMP_NUM_THREADS=1 $(TOOL) characterise --corner $* --out $(LIB) $$($(TOOL) --list)
+	OMP_NUM_THREADS=1 $(TOOL) characterise --corner $* --out $(LIB) $(if $(STEPS),--steps $(STEPS)) $$($(TOOL) --list)
 
 commit-lib: lib
 	mkdir -p cells/lib cells/verilog
 	cp $(foreach c,$(CORNERS),$(LIB)/$(c)/tarsize_$(c).lib) cells/lib/
+	for c in $(CORNERS); do cp $(LIB)/$$c/steps.toml cells/lib/steps_$$c.toml; done
 	cp $(LIB)/verilog/*.v cells/verilog/
 
 template:

@@ -211,13 +211,21 @@ takes twice as long per run.
 The characteriser picks the coarsest of 100, 50, 20, 10, 5 and 2 ps whose delays and transitions
 stay within 1 ps of a run with a 1 ps maximum step, on the cell's main arc at four points: the
 smallest load with transitions of 0.0186, 0.3294 and 1.263 ns, and the largest load with 0.0186
-ns. The largest load first runs at 100 ps to find the window that its output settles in, and its
-1 ps run and every candidate start with that window. Started from the small load's transition,
-the match line's 1 ps run needed three tries more before its output settled, and so did every
-candidate. The study and the state sweep read delays only and
-run no leakage transients. The leakage states of the Liberty are simulated after the sweep, at
-the table step. It does this for every cell at every corner and writes the comparison to
-build/lib/CORNER/report.txt. One point is not enough: a study at the fastest point alone chose
-100 ps for tsz_pcdrv_4, and signoff's arcs check then found the falling transition 3 ps high (62.1
-against 59.0 ps) at 1.263 ns and 1 fF. The slowest transition (2.5074 ns) is left out of the
-study, because its 1 ps run alone takes about 15 s on the match line.
+ns. One point is not enough: a study at the fastest point alone chose 100 ps for tsz_pcdrv_4, and
+signoff's arcs check then found the falling transition 3 ps high (62.1 against 59.0 ps) at 1.263
+ns and 1 fF. The slowest transition (2.5074 ns) is left out of the study, because its 1 ps run
+alone takes about 15 s on the match line. The largest load first runs at 100 ps to find the
+window that its output settles in, and its 1 ps run and every candidate start with that window.
+Started from the small load's transition, the match line's 1 ps run needed three tries more
+before its output settled, and so did every candidate. The study and the state sweep read delays
+only and run no leakage transients. The leakage states of the Liberty are simulated after the
+sweep, at the table step.
+
+The study runs once per cell and corner on each extracted netlist. Its step, the netlist's sha256
+and the comparison lines go into build/lib/CORNER/steps.toml, and the committed copy
+(cells/lib/steps_CORNER.toml, which ``make commit-lib`` writes) is read back by the next
+characterisation. A cell whose netlist has the recorded sha256 takes the recorded step and its
+comparison lines without running the study, which saves about 45 s a corner on the match line. A
+cell whose netlist differs is studied again, report.txt says so, and signoff's rebuilt check fails
+until the new record is committed. The record knows only the netlist, so after a change to the
+characteriser's stimulus ``make lib STUDY=1`` ignores the records and studies every cell.

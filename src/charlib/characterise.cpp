@@ -11,6 +11,8 @@
 
 #include <sys/resource.h>
 
+#include <toml.hpp>
+
 #include "sim/netlist.hpp"
 
 namespace tarsize::charlib {
@@ -522,7 +524,7 @@ Characteriser::Characteriser(sim::Session &session, const sim::Corner &corner, c
 namespace {
 
 // static cells: one input, one output
-Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report) {
+Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report, double recorded_step) {
     std::string input, output = spec.output;
     for (const circuit::Port &p : spec.ports)
         if (p.direction == circuit::Direction::Input) {
@@ -552,8 +554,13 @@ Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellRepor
         return edge_pair(bench, input, output, positive, true, axes.slews[i], axes.loads[j], leak[true], leak[false],
                          estimate, what);
     };
-    choose_step(bench, report, axes, estimate,
-                [&](std::size_t i, std::size_t j) { return point(i, j, spec.name + " step study"); });
+    if (recorded_step > 0) {
+        bench.set_step(recorded_step);
+        report.step = recorded_step;
+    } else {
+        choose_step(bench, report, axes, estimate,
+                    [&](std::size_t i, std::size_t j) { return point(i, j, spec.name + " step study"); });
+    }
 
     Table rise_delay = delay_table(axes), rise_slew = rise_delay, fall_delay = rise_delay, fall_slew = rise_delay;
     Table rise_energy = energy_table(axes), fall_energy = rise_energy;
@@ -610,8 +617,8 @@ Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellRepor
 // footed match lines: data pins A0.. and B0.., CLK, MISS
 class Footed {
   public:
-    Footed(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report)
-        : bench_(bench), spec_(spec), axes_(axes), report_(report), v_(bench.vdd()) {
+    Footed(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report, double recorded_step = 0)
+        : bench_(bench), spec_(spec), axes_(axes), report_(report), v_(bench.vdd()), recorded_step_(recorded_step) {
         for (const circuit::Port &p : spec.ports)
             if (p.direction == circuit::Direction::Input && p.name[0] == 'A') ++bits_;
         if (bits_ == 0) throw std::runtime_error(spec.name + ": no data pins");
@@ -741,6 +748,7 @@ class Footed {
     std::chrono::steady_clock::time_point mark_time_ = std::chrono::steady_clock::now();
     int mark_count_ = 0;
     double v_;
+    double recorded_step_;
     int bits_ = 0;
     double estimate_ = 0.1 * ns;
     double leak_precharge_ = 0, leak_match_ = 0, leak_mismatch_ = 0;
@@ -865,7 +873,7 @@ Cell Footed::run() {
     cell.name = spec_.name;
     cell.area = spec_.area;
 
-    auto [rise_state, fall_state] = sweep();
+    auto [rise_state, fall_state] = sweep(recorded_step_);
 
     // leakage at the table step: precharge, evaluate with a match, evaluate with one mismatch
     leak_precharge_ = leak_at({}, false);
@@ -1166,17 +1174,81 @@ double process_cpu() {
 
 }  // namespace
 
-Cell Characteriser::run(const CellSpec &spec, CellReport &report) {
+Cell Characteriser::run(const CellSpec &spec, CellReport &report, const StepRecord *record) {
     auto start = std::chrono::steady_clock::now();
     double cpu_start = process_cpu();
     report = CellReport{};
     report.cell = spec.name;
+    std::string sha = sim::sha256_of(spec.netlist);
+    bool recorded = record && record->netlist_sha256 == sha;
+    if (record && !recorded)
+        report.notes.push_back("the recorded step study is of another netlist (sha256 " + record->netlist_sha256 +
+                               "), so the step is studied again");
     Bench bench(session_, corner_, pdk_root_, spec, report);
     Axes axes = axes_for(spec.name);
-    Cell cell = footed(spec) ? Footed(bench, spec, axes, report).run() : static_cell(bench, spec, axes, report);
+    double step = recorded ? record->step : 0;
+    Cell cell = footed(spec) ? Footed(bench, spec, axes, report, step).run() : static_cell(bench, spec, axes, report, step);
+    if (recorded) {
+        report.step_lines = record->study;
+        report.notes.insert(report.notes.begin(), "step from the study recorded for this netlist, not run again");
+    }
+    report.step_record = {report.step, sha, report.step_lines};
     report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     report.cpu_seconds = process_cpu() - cpu_start;
     return cell;
+}
+
+std::map<std::string, StepRecord> read_step_records(const fs::path &file) {
+    std::string name = file.string();
+    toml::value root;
+    try {
+        root = toml::parse(name);
+    } catch (const std::exception &error) {
+        throw std::runtime_error(name + ": " + error.what());
+    }
+    if (!root.is_table()) throw std::runtime_error(name + " holds no table");
+    std::map<std::string, StepRecord> records;
+    for (const auto &[cell, entry] : root.as_table()) {
+        std::string where = name + ": [" + cell + "]";
+        if (!entry.is_table()) throw std::runtime_error(where + " is not a table");
+        StepRecord record;
+        const auto &step = entry.contains("step_ps") ? entry.at("step_ps") : toml::value();
+        if (step.is_integer()) record.step = static_cast<double>(step.as_integer()) * ps;
+        else if (step.is_floating()) record.step = step.as_floating() * ps;
+        if (!(record.step > 0) || !std::isfinite(record.step))
+            throw std::runtime_error(where + ": step_ps is not a positive number");
+        if (!entry.contains("netlist_sha256") || !entry.at("netlist_sha256").is_string() ||
+            !std::regex_match(entry.at("netlist_sha256").as_string(), std::regex("[0-9a-f]{64}")))
+            throw std::runtime_error(where + ": netlist_sha256 is not 64 hex digits");
+        record.netlist_sha256 = entry.at("netlist_sha256").as_string();
+        if (!entry.contains("study") || !entry.at("study").is_array() || entry.at("study").as_array().empty())
+            throw std::runtime_error(where + ": no study lines");
+        for (const auto &line : entry.at("study").as_array()) {
+            if (!line.is_string()) throw std::runtime_error(where + ": a study line is not text");
+            record.study.push_back(line.as_string());
+        }
+        records[cell] = record;
+    }
+    return records;
+}
+
+std::string step_records_text(const std::map<std::string, StepRecord> &records, const std::string &corner) {
+    std::ostringstream out;
+    out << "# Generated by tarsize characterise at " << corner
+        << ": the transient step of each cell, studied once on its extracted netlist; do not edit.\n";
+    for (const auto &[cell, record] : records) {
+        char step[32];
+        std::snprintf(step, sizeof step, "%.6g", record.step / ps);
+        out << "\n[" << cell << "]\nstep_ps = " << step << "\nnetlist_sha256 = \"" << record.netlist_sha256
+            << "\"\nstudy = [\n";
+        for (std::string line : record.study) {
+            for (std::size_t at = line.find_first_of("\"\\"); at != std::string::npos; at = line.find_first_of("\"\\", at + 2))
+                line.insert(at, "\\");
+            out << "    \"" << line << "\",\n";
+        }
+        out << "]\n";
+    }
+    return out.str();
 }
 
 }  // namespace tarsize::charlib

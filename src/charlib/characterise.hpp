@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -35,9 +36,22 @@ struct Axes {
 
 Axes axes_for(const std::string &cell);
 
+// A transient step studied once on one extracted netlist, with the lines of its study.
+struct StepRecord {
+    double step = 0;  // s
+    std::string netlist_sha256;
+    std::vector<std::string> study;
+};
+
+// Step records by cell, as written to and read from a corner's steps.toml. A file that cannot be
+// read, or an entry without a positive step, a 64-digit sha256 and its study, throws.
+std::map<std::string, StepRecord> read_step_records(const fs::path &file);
+std::string step_records_text(const std::map<std::string, StepRecord> &records, const std::string &corner);
+
 // One cell at one corner: what was chosen and how long it took.
 struct CellReport {
     std::string cell;
+    StepRecord step_record;  // the step used, with its study, for the corner's steps.toml
     double seconds = 0;
     double cpu_seconds = 0;  // user and system time of the process
     int simulations = 0;
@@ -106,7 +120,9 @@ class Characteriser {
   public:
     Characteriser(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root);
 
-    Cell run(const CellSpec &cell, CellReport &report);
+    // A record of the same netlist sets the step and no study runs; with any other record, or
+    // none, the step is studied.
+    Cell run(const CellSpec &cell, CellReport &report, const StepRecord *record = nullptr);
 
     // Footed cells only: the slowest single-mismatch states of the evaluate and precharge arcs,
     // at a given maximum step or, with 0, at the one the step study chooses.

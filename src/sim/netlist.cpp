@@ -36,4 +36,17 @@ std::vector<std::string> subckt_ports(const std::filesystem::path &netlist, cons
     throw std::runtime_error(cell + ": no .subckt " + cell + " in " + netlist.string());
 }
 
+std::string sha256_of(const std::filesystem::path &file) {
+    if (!std::filesystem::is_regular_file(file)) throw std::runtime_error(file.string() + " does not exist");
+    FILE *pipe = popen(("sha256sum '" + file.string() + "'").c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot run sha256sum");
+    char buffer[128] = {0};
+    std::string out;
+    while (std::fgets(buffer, sizeof buffer, pipe)) out += buffer;
+    int status = pclose(pipe);
+    std::string sum = out.substr(0, out.find(' '));
+    if (status != 0 || sum.size() != 64) throw std::runtime_error("sha256sum failed on " + file.string());
+    return sum;
+}
+
 }  // namespace tarsize::sim

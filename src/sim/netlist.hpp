@@ -15,4 +15,7 @@ std::string spice_number(double value);
 // subcircuit throws, naming the cell.
 std::vector<std::string> subckt_ports(const std::filesystem::path &netlist, const std::string &cell);
 
+// sha256 of a file, as sha256sum prints it; throws when the file cannot be read.
+std::string sha256_of(const std::filesystem::path &file);
+
 }  // namespace tarsize::sim

@@ -16,6 +16,7 @@
 
 #include "cells/cells.hpp"
 #include "geom/writers.hpp"
+#include "sim/netlist.hpp"
 #include "sim/ngspice.hpp"
 #include "tech/tech.hpp"
 
@@ -50,18 +51,6 @@ std::string fixed(double value, int digits) {
     char text[48];
     std::snprintf(text, sizeof text, "%.*f", digits, value);
     return text;
-}
-
-std::string sha256_of(const fs::path &file) {
-    FILE *pipe = popen(("sha256sum " + quoted(file)).c_str(), "r");
-    if (!pipe) throw std::runtime_error("cannot run sha256sum");
-    char buffer[128] = {0};
-    std::string out;
-    while (std::fgets(buffer, sizeof buffer, pipe)) out += buffer;
-    int status = pclose(pipe);
-    std::string sum = out.substr(0, out.find(' '));
-    if (status != 0 || sum.size() != 64) throw std::runtime_error("sha256sum failed on " + file.string());
-    return sum;
 }
 
 std::string sizes_text(const Sizes &sizes, const std::string &first_line) {
@@ -361,7 +350,7 @@ Candidate Loop::score(const Sizes &sizes, const std::string &change, Scope scope
     const fs::path &netlist = scored_netlist(netlists);
     c.netlist = netlist;
     c.netlist_source = netlist == netlists.extracted ? "extracted" : "schematic";
-    c.sha256 = sha256_of(netlist);
+    c.sha256 = sim::sha256_of(netlist);
 
     // one process and one ngspice session per corner, side by side
     std::vector<pid_t> children;

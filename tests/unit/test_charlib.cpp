@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 #include <limits>
+#include <map>
 #include <set>
 #include <sstream>
 #include <string>
@@ -16,6 +17,7 @@
 #include "charlib/characterise.hpp"
 #include "charlib/liberty.hpp"
 #include "sim/corner.hpp"
+#include "sim/netlist.hpp"
 #include "sim/ngspice.hpp"
 
 namespace fs = std::filesystem;
@@ -285,6 +287,72 @@ TEST_CASE("a keeper that wins stops the cell with the measure named") {
     CHECK_THROWS_WITH(characteriser.slowest_states(footed_spec(as_spice(cases / "mlfoot4" / "strong_keeper.cdl", folder)),
                                                    report, sweep_step),
                       ContainsSubstring("MISS"));
+}
+
+namespace {
+
+charlib::CellSpec capbuf_spec() {
+    using circuit::Direction;
+    return {"capbuf", ports({{"D", Direction::Input}, {"Y", Direction::Output}, {"VDD", Direction::Power},
+                             {"VSS", Direction::Ground}}),
+            "Y", "D", 1.0, cases / "charlib" / "capbuf.spice"};
+}
+
+charlib::StepRecord record_of(double step, const std::string &sha) { return {step, sha, {"step study line"}}; }
+
+}  // namespace
+
+TEST_CASE("step records are read back as written, and a garbled one stops the corner") {
+    std::string sha(64, 'a');
+    std::map<std::string, charlib::StepRecord> records{{"capbuf", {20e-12, sha, {"step 50 ps: \"quoted\" line"}}},
+                                                       {"other", record_of(5e-12, std::string(64, '0'))}};
+    fs::path folder = run_folder("step_records");
+    std::ofstream(folder / "steps.toml") << charlib::step_records_text(records, "tt");
+    auto read = charlib::read_step_records(folder / "steps.toml");
+    REQUIRE(read.size() == 2);
+    CHECK(read.at("capbuf").step == Catch::Approx(20e-12));
+    CHECK(read.at("capbuf").netlist_sha256 == sha);
+    CHECK(read.at("capbuf").study == records.at("capbuf").study);
+    CHECK(read.at("other").step == Catch::Approx(5e-12));
+
+    for (const auto &[name, message] : std::vector<std::pair<std::string, std::string>>{
+             {"steps_zero.toml", "step_ps is not a positive number"},
+             {"steps_short_sha.toml", "netlist_sha256 is not 64 hex digits"},
+             {"steps_no_study.toml", "no study lines"},
+             {"steps_garbled.toml", "steps_garbled.toml"}}) {
+        INFO(name);
+        CHECK_THROWS_WITH(charlib::read_step_records(cases / "charlib" / name), ContainsSubstring(message));
+    }
+    CHECK_THROWS_WITH(charlib::read_step_records(cases / "charlib" / "absent_steps.toml"),
+                      ContainsSubstring("absent_steps.toml"));
+}
+
+// The recorded 50 ps is not what the study picks for this buffer, so the step tells which was used.
+TEST_CASE("a step recorded for the same netlist is used, and one for another netlist is studied again") {
+    std::string sha = sim::sha256_of(cases / "charlib" / "capbuf.spice");
+    fs::path folder = run_folder("recorded_step");
+    sim::Session session(folder / "run", pdk_root());
+    charlib::Characteriser characteriser(session, typical(), pdk_root());
+
+    charlib::CellReport same;
+    charlib::StepRecord record = record_of(50e-12, sha);
+    characteriser.run(capbuf_spec(), same, &record);
+    CHECK(same.step == Catch::Approx(50e-12));
+    CHECK(same.step_lines == record.study);
+    CHECK(same.step_record.netlist_sha256 == sha);
+    REQUIRE_FALSE(same.notes.empty());
+    CHECK_THAT(same.notes.front(), ContainsSubstring("recorded for this netlist"));
+
+    charlib::CellReport other;
+    charlib::StepRecord stale = record_of(50e-12, std::string(64, 'f'));
+    characteriser.run(capbuf_spec(), other, &stale);
+    CHECK(other.step != Catch::Approx(50e-12));
+    CHECK(other.step_record.netlist_sha256 == sha);
+    CHECK(other.step_record.step == Catch::Approx(other.step));
+    CHECK(other.step_lines.size() > 1);
+    CHECK(other.simulations > same.simulations);
+    REQUIRE_FALSE(other.notes.empty());
+    CHECK_THAT(other.notes.front(), ContainsSubstring("studied again"));
 }
 
 TEST_CASE("a missing netlist stops the cell") {
