@@ -17,7 +17,8 @@ set_tests_properties(charlib/corner_without_models_fails PROPERTIES
 
 # a step record that is not there stops the corner
 add_test(NAME charlib/missing_step_record_fails
-         COMMAND tarsize characterise --corner tt --steps ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib/absent_steps.toml
+         COMMAND tarsize characterise --corner tt --corners ${PROJECT_SOURCE_DIR}/signoff/tarsize.limits.toml
+                 --steps ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib/absent_steps.toml
                  --template ${PROJECT_SOURCE_DIR}/tech/template.toml --sizes ${PROJECT_SOURCE_DIR}/cells/sizes
                  --netlists ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib --out ${CMAKE_CURRENT_BINARY_DIR}/charlib_runs/no_record
                  tsz_hskeep_1)
