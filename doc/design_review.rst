@@ -208,6 +208,80 @@ First review
      - closed for the loop (recovery and a quiet match after 0.5 ns, doc/loop.rst) and the
        characteriser; open for the routed block
 
+Review after the footed cell was drawn and sized
+------------------------------------------------
+
+The plan's second review came after tsz_mlfoot4_1 was drawn, sized and characterised. It worked
+by reading, with CPU figures scaled from the footed cell by device count, and its five findings
+are numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 13
+     - The ten-cell CI budget could not close on the plan's own figures. The constraint
+       re-checks of tsz_mlfoot4_1 alone filled the unit-test line (650 s against 600 s), a 32-bit
+       slice's own characterisation came to about 4,000 s, and the slices' noise and delay benches
+       at five corners to about 6,300 s. The searches already started at the previous point's
+       value.
+     - blows the budget
+     - Each budget line is measured CPU per run times runs, cell by cell. Searches start from
+       brackets extrapolated from every point of their table found so far. Runs start from the
+       DC state where that agrees within 1 ps. If the projection still exceeds 60 minutes, the
+       plan changes before the slices are drawn, never by dropping a check.
+     - doc/ci.rst (the before and after runs held to two cores, and the projection), the
+       searches' tests in charlib, report.txt
+     - open: the searches take 6.4 to 6.5 runs against 9.4 replayed with the old start, the DC
+       start was tried and refused (2 to 36 ps off the simulated lead, doc/charlib.rst), and the
+       fault copies now compile one file each. The projection comes to about 133,000 CPU s
+       against 7,200 s, most of it the slices, so the plan must change before they are drawn
+   * - 14
+     - tsz_mlfoot32_1 at a 2.5074 ns CLK transition. The OR node can precharge only after the
+       segments' MISS have fallen, so the segment's 1.01 ns low width leaves about 0.1 ns for it,
+       and signoff simulates no width for a cell with vectors.
+     - wrong result
+     - The slice measures its own CLK low width at all four CLK points, its power and leakage,
+       and checks its pins at the slowest CLK point as well. Its segment is characterised with
+       the MISS load it has inside the slice.
+     - The slice's width table and a quiet matching compare on the slice
+     - open (slices not drawn)
+   * - 15
+     - A mismatch that stands through the low phase charges the current mirror's diode node and
+       a floating CLK foot. When the data change to a match, M8's gate is still charged as the
+       foot turns on, and PN discharges in a matching compare.
+     - wrong result
+     - No node that drives M8's gate may carry charge from the low phase: M7 and M8 on VSS with
+       a precharge sized to win, or the mirror gate clamped to VSS while CLK is low. Every
+       single-rail cell gets a matching compare after a mismatch that stood through the low
+       phase and changed at the setup time.
+     - That case in the benches and tests of tsz_mlcm4_1
+     - open (tsz_mlcm4_1 not drawn)
+   * - 16
+     - With four mismatching rails held into precharge, tsz_mlfree4_1 sits with PN at 0.18 V and
+       MISS high before CLK rises, so there is no CLK to MISS edge to measure.
+     - wrong result
+     - The stimulus is stated per input kind. Monotonic-input cells hold every input low through
+       the low phase and raise the completing input with CLK.
+     - The footless cell's delay bench
+     - open (tsz_mlfree4_1 not drawn; the loop's stimulus is reworked with its worst case)
+   * - 17
+     - Delay and energy were compared with a tree of xor2_1, nor4_1 and inv_1, area with the
+       38-site Yosys and ABC result, and at 8 and 16 bits a 38-site segment with an OR stage
+       cannot fit the reference's 80 and 158 sites.
+     - wrong comparison
+     - One reference at each width, Yosys and ABC on sg13g2_stdcell for the same function and
+       polarity, for delay, energy and area. A segment takes its site budget from its slice.
+     - The comparison tables of each cell's design note and of the study
+     - open (doc/mlfoot4.rst still compares with four xor2_1 and a nor4_1; slices and study
+       not built)
+
 Layout review of tsz_mlfoot4_1
 ------------------------------
 
