@@ -149,6 +149,80 @@ single-threaded ngspice, two at a time, so its length is its CPU.
 The clean spec check (223 s), the fault's noise run (185 s) and its build (10 s) leave 20 s of
 the 438 s for the copy and the extraction inside it.
 
+The run after the new method
+----------------------------
+
+The run 'final1 2f596d6, 2 cores, 2026-12-21' is a clean clone of main at 2f596d6, run the same
+way as the before run. It builds the tool without debug information, its fault copies hit the
+compiler cache, its searches start from extrapolated brackets, and each cell's step study comes
+from its committed record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - step
+     - before wall (s)
+     - before CPU (s)
+     - after wall (s)
+     - after CPU (s)
+   * - packages
+     - 6
+     - 6
+     - 6
+     - 6
+   * - tool
+     - 200
+     - 370
+     - 149
+     - 284
+   * - cell views
+     - 1
+     - 1
+     - 1
+     - 1
+   * - extraction and characterisation
+     - 1,189
+     - 2,005
+     - 854
+     - 1,476
+   * - unit tests
+     - 430
+     - 854
+     - 523
+     - 1,031
+   * - signoff
+     - 1,089
+     - 2,083
+     - 850
+     - 1,600
+   * - total
+     - 2,915
+     - 5,319
+     - 2,383
+     - 4,398
+
+The steps add up to /usr/bin/time's total (4,322.5 s of user and 76.0 s of system time), and the
+characterisation reports' CPU per cell adds up to the characterising processes' time within the
+extraction and Verilog steps. tsz_mlfoot4_1 took 412, 601 and 398 s of CPU at tt, ss and fs_hot,
+1,411 s against 1,870 s before, with 2,321 simulations against 3,242. The unit tests gained 53 s
+of new tests (the fault copies' builds, the searches' cases and the step records), and the
+constraint re-checks, which did not change, took 840 s against 705 s. Their decks hold all probes
+of one pin, and decks of the same size vary widely: in the run 'after2 af82069' the hold probes of
+A0 at tt took 17.2 s and those of B0 10.3 s.
+
+CPU time on this machine moves between runs of the same work. One make lib of the final method
+took 1,189 s for tsz_mlfoot4_1 with the same 2,321 simulations, and the signoff step took
+1,260 s and 1,568 s in two runs whose signoff inputs were the same. The fairest comparison is
+therefore a pair run side by side, each held to two cores of its own. The pair 'base2 84d706b'
+and 'after 60844a5' (before the step records and the later search changes) took 5,160 s and
+4,090 s of CPU.
+
+The issue's target was 60% of the 112 minutes of an earlier run of 84d706b, 4,030 s. That run's
+six fault copies compiled 113 of their 126 objects, where the before run here compiled 44 of them,
+so the fault copies had less to give here. The run after the new method is 17% below the before
+run and 368 s above 4,030 s, and tsz_mlfoot4_1's 1,411 s is 11 s above the 1,400 s set for it.
+
 Projection for the ten-cell library
 -----------------------------------
 
