@@ -218,7 +218,7 @@ therefore a pair run side by side, each held to two cores of its own. The pair '
 and 'after 60844a5' (before the step records and the later search changes) took 5,160 s and
 4,090 s of CPU.
 
-The issue's target was 60% of the 112 minutes of an earlier run of 84d706b, 4,030 s. That run's
+The repair aimed at 4,030 s, 60% of the 112 minutes of an earlier run of 84d706b. That run's
 six fault copies compiled 113 of their 126 objects, where the before run here compiled 44 of them,
 so the fault copies had less to give here. The run after the new method is 17% below the before
 run and 368 s above 4,030 s, and tsz_mlfoot4_1's 1,411 s is 11 s above the 1,400 s set for it.
