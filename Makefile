@@ -31,10 +31,12 @@ CORNERS := tt ss fs_hot
 all: library
 
 # No debug information by default: it made the build tree 358 MB instead of 29 MB, and signoff
-# copies the whole tree for every fault. BUILD_TYPE=RelWithDebInfo gives it back.
+# copies the whole tree for every fault. BUILD_TYPE=RelWithDebInfo gives it back. -O1 compiles in
+# about 70% of the CPU of -O2; the tool's own code is a small part of a characterisation, which
+# is ngspice's, and the two gave the same Liberty.
 BUILD_TYPE ?= Release
 tool:
-	cmake -S . -B $(TOOL_DIR) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE) -DCMAKE_CXX_FLAGS_RELEASE="-O2 -DNDEBUG" $(LAUNCHER)
+	cmake -S . -B $(TOOL_DIR) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE) -DCMAKE_CXX_FLAGS_RELEASE="-O1 -DNDEBUG" $(LAUNCHER)
 	cmake --build $(TOOL_DIR) -j $(JOBS) $(TOOL_TARGET)
 
 # every cell the tool has a generator for
@@ -72,8 +74,14 @@ lib: extract
 # cells/lib/steps_CORNER.toml. A record of another netlist, or none, makes the study run again, and
 # signoff's rebuilt check then fails until the new record is committed. STUDY=1 ignores the records.
 STEPS = $(if $(STUDY),,$(wildcard cells/lib/steps_$*.toml))
+# Each setup and hold search starts at the committed library's value for its point. The search
+# runs on a fixed grid and must see that point pass and the one below fail, so the library it
+# makes is the same from any start; a value that has moved costs runs, not accuracy. COLD=1
+# starts every search from the brackets extrapolated from its table alone.
+PREVIOUS = $(if $(COLD),,$(wildcard cells/lib/tarsize_$*.lib))
 lib-%:
-	OMP_NUM_THREADS=1 $(TOOL) characterise --corner $* --out $(LIB) $(if $(STEPS),--steps $(STEPS)) $$($(TOOL) --list)
+	OMP_NUM_THREADS=1 $(TOOL) characterise --corner $* --out $(LIB) $(if $(STEPS),--steps $(STEPS)) \
+	  $(if $(PREVIOUS),--previous $(PREVIOUS)) $$($(TOOL) --list)
 
 commit-lib: lib
 	mkdir -p cells/lib cells/verilog

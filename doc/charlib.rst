@@ -189,6 +189,30 @@ fs_hot and 6.5 at ss (report.txt of each corner, which lists every search with i
 runs go to the A side's first row and to the first point of each new row (up to 14 runs), since
 nothing found before them tells how far a slower CLK or data transition moves the threshold.
 
+Once a cell's library is committed, its searches start there instead. ``make lib`` hands each
+corner its committed library (cells/lib/tarsize_CORNER.lib) as ``--previous``, and a setup or hold
+point that the library holds starts at its value less the 5 ps guard: that grid point and the one
+below. Where the threshold has not moved, the point passes, the one below fails, and the search
+ends in two runs. Where it has moved, the bracket widens as above and lands on the same grid point
+as from any other start, so the committed start changes the runs and never the value. A cell,
+table or axis that the library does not hold falls back to the extrapolated brackets, and
+``make lib COLD=1`` uses those alone. report.txt marks every search that started at the previous
+library and counts them on the cell's line. The CLK low width and the other pins' checks do not
+use it, because most of them take one run already.
+
+The runs 'cold O1 and warm O1, 2026-12-21' characterised all three drawn cells at every corner
+twice with the tool of this change, once without and once with the committed start. Both gave
+libraries identical to the committed ones, apart from the first line. With the committed start
+tsz_mlfoot4_1 took 2.12, 2.29 and 2.11 runs per search at tt, ss and fs_hot, its setup and hold
+phase at tt took 264 simulations against 581, and the cell took 897 s of CPU over the three
+corners against 1,373 s without it, each run on a machine shared with other work.
+
+A start at the committed value keeps one weakness of any fixed start. If a check were not
+monotone near its threshold (passing, failing and passing again within a few grid steps), the
+point found would depend on the start, and the committed start would keep finding the committed
+point. A cold run would show such a case, and ``make lib COLD=1`` is the one to run after a change
+to the characteriser's stimulus.
+
 Before this grid, a search stopped when its bracket was no wider than 2 ps by a floating-point
 comparison, and rounding let some searches bisect once more to 1 ps. Those tables sit on an odd
 ps, and the grid moves such entries by 1 ps. The moves are listed with the characterisation in

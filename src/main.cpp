@@ -26,7 +26,8 @@ void usage() {
     std::cerr << "usage: tarsize [--pdk-root DIR] [--kit NAME] [--template FILE] [--sizes DIR] [--out DIR] CELL...\n"
                  "       tarsize --list\n"
                  "       tarsize characterise --corner NAME [--corners FILE] [--netlists DIR] [--pdk-root DIR]\n"
-                 "                            [--template FILE] [--sizes DIR] [--steps FILE] [--out DIR] CELL...\n"
+                 "                            [--template FILE] [--sizes DIR] [--steps FILE] [--previous LIB]\n"
+                 "                            [--out DIR] CELL...\n"
                  "       tarsize verilog --lib FILE [--out DIR]\n"
                  "       tarsize loop [--rescore [--delays-only]] [--count N] [--run DIR] [--sizes DIR] [--pdk-root DIR] [--kit NAME] CELL\n";
 }
@@ -48,7 +49,7 @@ void write_text(const fs::path &path, const std::string &text) {
 // One corner in one ngspice session; the library is written only when every cell is done.
 int characterise(int argc, char **argv) {
     fs::path pdk_root, template_path = "tech/template.toml", sizes = "cells/sizes", out = "build/lib";
-    fs::path corners_file = "signoff/tarsize.limits.toml", netlists = "build/extracted", steps;
+    fs::path corners_file = "signoff/tarsize.limits.toml", netlists = "build/extracted", steps, previous_file;
     std::string corner_name;
     std::vector<std::string> names;
     for (int i = 2; i < argc; ++i) {
@@ -65,6 +66,7 @@ int characterise(int argc, char **argv) {
         else if (arg == "--sizes") sizes = value();
         else if (arg == "--out") out = value();
         else if (arg == "--steps") steps = value();
+        else if (arg == "--previous") previous_file = value();
         else if (!arg.empty() && arg[0] == '-') throw std::runtime_error("unknown option " + arg);
         else names.push_back(arg);
     }
@@ -90,6 +92,18 @@ int characterise(int argc, char **argv) {
     library.temperature = corner.temp;
     std::map<std::string, charlib::StepRecord> recorded, studied;
     if (!steps.empty()) recorded = charlib::read_step_records(steps);
+    // An earlier library of this corner, whose setup and hold values the searches start at.
+    charlib::Library previous;
+    if (!previous_file.empty()) {
+        std::ifstream in(previous_file);
+        if (!in) throw std::runtime_error("cannot read the previous library " + previous_file.string());
+        std::stringstream text;
+        text << in.rdbuf();
+        previous = charlib::read_liberty(text.str(), previous_file.string());
+        if (previous.name != library.name)
+            throw std::runtime_error(previous_file.string() + " is the library " + previous.name + ", not " +
+                                     library.name);
+    }
     std::ostringstream report;
     for (const std::string &name : names) {
         auto found = cells::generators().find(name);
@@ -99,8 +113,12 @@ int characterise(int argc, char **argv) {
                                geom::to_um(views.width) * geom::to_um(row.height), netlists / (name + ".spice")};
         charlib::CellReport cell_report;
         auto record = recorded.find(name);
+        const charlib::Cell *earlier = nullptr;
+        for (const charlib::Cell &c : previous.cells)
+            if (c.name == name) earlier = &c;
         try {
-            library.cells.push_back(characteriser.run(spec, cell_report, record == recorded.end() ? nullptr : &record->second));
+            library.cells.push_back(characteriser.run(spec, cell_report, record == recorded.end() ? nullptr : &record->second,
+                                                      earlier));
         } catch (const std::exception &error) {
             std::cerr << "tarsize: " << name << " at " << corner.name << ": " << error.what() << "\n";
             return 1;
@@ -113,8 +131,9 @@ int characterise(int argc, char **argv) {
         if (!cell_report.searches.empty()) {
             int runs = 0;
             for (const auto &search : cell_report.searches) runs += search.second;
-            std::snprintf(line, sizeof line, ", %zu searches of %.2f runs on average", cell_report.searches.size(),
-                          double(runs) / cell_report.searches.size());
+            std::snprintf(line, sizeof line, ", %zu searches of %.2f runs on average, %d from the previous library",
+                          cell_report.searches.size(), double(runs) / cell_report.searches.size(),
+                          cell_report.from_previous);
             head += line;
         }
         std::cout << head << std::endl;

@@ -24,3 +24,22 @@ add_test(NAME charlib/missing_step_record_fails
                  tsz_hskeep_1)
 set_tests_properties(charlib/missing_step_record_fails PROPERTIES
                      PASS_REGULAR_EXPRESSION "absent_steps\\.toml" ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+
+# a previous library that is not there, of another corner, or garbled stops the corner
+foreach(case absent_previous previous_other_corner previous_garbled)
+  add_test(NAME charlib/${case}_fails
+           COMMAND tarsize characterise --corner tt --corners ${PROJECT_SOURCE_DIR}/signoff/tarsize.limits.toml
+                   --previous ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib/${case}.lib
+                   --template ${PROJECT_SOURCE_DIR}/tech/template.toml --sizes ${PROJECT_SOURCE_DIR}/cells/sizes
+                   --netlists ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib --out ${CMAKE_CURRENT_BINARY_DIR}/charlib_runs/${case}
+                   tsz_hskeep_1)
+endforeach()
+set_tests_properties(charlib/absent_previous_fails PROPERTIES
+                     PASS_REGULAR_EXPRESSION "cannot read the previous library .*absent_previous\\.lib"
+                     ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+set_tests_properties(charlib/previous_other_corner_fails PROPERTIES
+                     PASS_REGULAR_EXPRESSION "is the library tarsize_ss, not tarsize_tt"
+                     ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+set_tests_properties(charlib/previous_garbled_fails PROPERTIES
+                     PASS_REGULAR_EXPRESSION "previous_garbled\\.lib:7: expected"
+                     ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")

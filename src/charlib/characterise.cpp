@@ -457,6 +457,35 @@ Threshold search_threshold(const std::function<bool(double)> &passes, Bracket st
     return result;
 }
 
+Bracket bracket_at(double value, double resolution) { return {value - resolution / 2, resolution / 2}; }
+
+double previous_constraint(const Cell *previous, const std::string &pin, const std::string &timing_type,
+                           const std::string &table, const std::vector<double> &axis, std::size_t row,
+                           std::size_t column) {
+    double none = std::nan("");
+    if (!previous) return none;
+    auto same = [&](const std::vector<double> &index) {
+        if (index.size() != axis.size()) return false;
+        for (std::size_t k = 0; k < axis.size(); ++k)
+            if (std::fabs(index[k] - axis[k]) > 1e-6) return false;
+        return true;
+    };
+    for (const Pin &p : previous->pins) {
+        if (p.name != pin) continue;
+        for (const Timing &t : p.timing) {
+            if (t.related_pin != "CLK" || t.timing_type != timing_type) continue;
+            auto found = t.tables.find(table);
+            if (found == t.tables.end()) continue;
+            const Table &values = found->second;
+            if (!same(values.index_1) || !same(values.index_2) || row >= values.values.size() ||
+                column >= values.values[row].size())
+                return none;
+            return values.values[row][column] * ns - guard;
+        }
+    }
+    return none;
+}
+
 TablePrediction::TablePrediction(std::vector<double> rows, std::vector<double> columns, double first_guess,
                                  const TablePrediction *twin, const TablePrediction *partner)
     : rows_(std::move(rows)), columns_(std::move(columns)), first_guess_(first_guess), twin_(twin),
@@ -617,8 +646,10 @@ Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellRepor
 // footed match lines: data pins A0.. and B0.., CLK, MISS
 class Footed {
   public:
-    Footed(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report, double recorded_step = 0)
-        : bench_(bench), spec_(spec), axes_(axes), report_(report), v_(bench.vdd()), recorded_step_(recorded_step) {
+    Footed(Bench &bench, const CellSpec &spec, const Axes &axes, CellReport &report, double recorded_step = 0,
+           const Cell *previous = nullptr)
+        : bench_(bench), spec_(spec), axes_(axes), report_(report), v_(bench.vdd()), recorded_step_(recorded_step),
+          previous_(previous) {
         for (const circuit::Port &p : spec.ports)
             if (p.direction == circuit::Direction::Input && p.name[0] == 'A') ++bits_;
         if (bits_ == 0) throw std::runtime_error(spec.name + ": no data pins");
@@ -749,6 +780,7 @@ class Footed {
     int mark_count_ = 0;
     double v_;
     double recorded_step_;
+    const Cell *previous_;
     int bits_ = 0;
     double estimate_ = 0.1 * ns;
     double leak_precharge_ = 0, leak_match_ = 0, leak_mismatch_ = 0;
@@ -985,6 +1017,21 @@ Cell Footed::run() {
             own.emplace(check + " fall", TablePrediction(cs, cs, first, twins ? &twins->at(check + " fall") : nullptr,
                                                          &own.at(check + " rise")));
         }
+        // A point that the previous library has starts at its value, on the 2 ps grid: the grid
+        // point there must pass and the one below fail, or the bracket widens.
+        auto previous_at = [&](const std::string &type, bool rising, std::size_t i, std::size_t j) {
+            return previous_constraint(previous_, pin, type, rising ? "rise_constraint" : "fall_constraint", cs, i, j);
+        };
+        auto start = [&](const TablePrediction &table, const std::string &type, bool rising, std::size_t i,
+                         std::size_t j) {
+            double value = previous_at(type, rising, i, j);
+            if (!std::isfinite(value)) return table.next(i, j);
+            ++report_.from_previous;
+            return bracket_at(value, 2 * ps);
+        };
+        auto from = [&](const std::string &type, bool rising, std::size_t i, std::size_t j) {
+            return std::string(std::isfinite(previous_at(type, rising, i, j)) ? ", from the previous library" : "");
+        };
         // partner level that bound last, starting with the one that makes a mismatch
         std::map<bool, bool> binding{{true, false}, {false, true}};
         for (std::size_t i = 0; i < cs.size(); ++i)
@@ -1001,8 +1048,9 @@ Cell Footed::run() {
                     bool first = binding[rising];
                     DataChange c1{pin, partner, rising, first, cs[i], cs[j]};
                     DataChange c2{pin, partner, rising, !first, cs[i], cs[j]};
-                    double value = search([&](double x) { return setup_works(c1, x); }, setup_table.next(i, j), 2 * ps,
-                                          setup_text(first));
+                    double value = search([&](double x) { return setup_works(c1, x); },
+                                          start(setup_table, "setup_rising", rising, i, j), 2 * ps,
+                                          setup_text(first) + from("setup_rising", rising, i, j));
                     if (!setup_works(c2, value)) {
                         double other = search([&](double x) { return setup_works(c2, x); },
                                               {value + 8 * ps, 8 * ps, true}, 2 * ps, setup_text(!first));
@@ -1017,8 +1065,10 @@ Cell Footed::run() {
                     // only a change to a mismatch can disturb after CLK falls
                     DataChange c{pin, partner, rising, !rising, cs[i], cs[j]};
                     TablePrediction &hold_table = own.at(rising ? "hold rise" : "hold fall");
-                    double held = search([&](double h) { return hold_works(c, h); }, hold_table.next(i, j), 2 * ps,
-                                         at_corner() + ": hold of " + pin + " " + edge + point);
+                    double held = search([&](double h) { return hold_works(c, h); },
+                                         start(hold_table, "hold_falling", rising, i, j), 2 * ps,
+                                         at_corner() + ": hold of " + pin + " " + edge + point +
+                                             from("hold_falling", rising, i, j));
                     hold_table.found(i, j, held);
                     (rising ? hold.rise : hold.fall).values[i][j] = to_ns(held + guard);
                 }
@@ -1174,7 +1224,7 @@ double process_cpu() {
 
 }  // namespace
 
-Cell Characteriser::run(const CellSpec &spec, CellReport &report, const StepRecord *record) {
+Cell Characteriser::run(const CellSpec &spec, CellReport &report, const StepRecord *record, const Cell *previous) {
     auto start = std::chrono::steady_clock::now();
     double cpu_start = process_cpu();
     report = CellReport{};
@@ -1187,7 +1237,8 @@ Cell Characteriser::run(const CellSpec &spec, CellReport &report, const StepReco
     Bench bench(session_, corner_, pdk_root_, spec, report);
     Axes axes = axes_for(spec.name);
     double step = recorded ? record->step : 0;
-    Cell cell = footed(spec) ? Footed(bench, spec, axes, report, step).run() : static_cell(bench, spec, axes, report, step);
+    Cell cell = footed(spec) ? Footed(bench, spec, axes, report, step, previous).run()
+                             : static_cell(bench, spec, axes, report, step);
     if (recorded) {
         report.step_lines = record->study;
         report.notes.insert(report.notes.begin(), "step from the study recorded for this netlist, not run again");

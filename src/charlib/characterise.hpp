@@ -56,6 +56,7 @@ struct CellReport {
     double cpu_seconds = 0;  // user and system time of the process
     int simulations = 0;
     std::vector<std::pair<std::string, int>> searches;  // each threshold search and its runs
+    int from_previous = 0;  // searches that started at the value of an earlier library
     double step = 0;                      // chosen maximum transient step, s
     std::vector<std::string> step_lines;  // the comparison against 1 ps
     std::vector<std::string> notes;       // slowest states and other choices
@@ -91,6 +92,19 @@ struct Threshold {
 Threshold search_threshold(const std::function<bool(double)> &passes, Bracket start, double resolution, int limit,
                            const std::string &what);
 
+// The value an earlier library of the same corner (the committed one) gives a setup or hold
+// table at point (row, column), as the search found it: the entry less the guard that the
+// characteriser adds. NaN where that library has no such cell, pin, check or table, or where the
+// table's axes are not `axis` by `axis` (ns). A search that starts there takes two runs when the
+// threshold has not moved, and lands on the same grid point from any other start.
+double previous_constraint(const Cell *previous, const std::string &pin, const std::string &timing_type,
+                           const std::string &table, const std::vector<double> &axis, std::size_t row,
+                           std::size_t column);
+
+// The bracket of a search that starts at an earlier value on its grid: that grid point and the
+// one below, so that a threshold that has not moved takes two runs.
+Bracket bracket_at(double value, double resolution);
+
 // Brackets for the points of one constraint table, extrapolated from its points found so far.
 // A table with a finished twin of the same shape (the other side of the segment) takes the
 // twin's steps between points and its own offset from the twin instead. A table with a partner
@@ -121,8 +135,11 @@ class Characteriser {
     Characteriser(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root);
 
     // A record of the same netlist sets the step and no study runs; with any other record, or
-    // none, the step is studied.
-    Cell run(const CellSpec &cell, CellReport &report, const StepRecord *record = nullptr);
+    // none, the step is studied. Setup and hold searches start at `previous`'s values where it
+    // has them (the same cell in an earlier library of the corner), and elsewhere at the
+    // brackets extrapolated from the table.
+    Cell run(const CellSpec &cell, CellReport &report, const StepRecord *record = nullptr,
+             const Cell *previous = nullptr);
 
     // Footed cells only: the slowest single-mismatch states of the evaluate and precharge arcs,
     // at a given maximum step or, with 0, at the one the step study chooses.

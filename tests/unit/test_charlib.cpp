@@ -198,6 +198,62 @@ TEST_CASE("a table takes its partner's steps along the first row") {
     CHECK(fall.next(1, 0).centre == Catch::Approx(40 * ps));
 }
 
+// An earlier library's value: two runs where the threshold has not moved, and the new threshold
+// from either side where it has.
+TEST_CASE("a search that starts at an earlier value takes two runs, and finds a moved threshold either way") {
+    charlib::Threshold same = search_step(102 * ps, charlib::bracket_at(102 * ps, 2 * ps));
+    CHECK(same.value == Catch::Approx(102 * ps).margin(1e-15));
+    CHECK(same.runs == 2);
+    // a threshold just off the grid point lands on the next one up, as from any other start
+    CHECK(search_step(101.3 * ps, charlib::bracket_at(102 * ps, 2 * ps)).value == Catch::Approx(102 * ps).margin(1e-15));
+    CHECK(search_step(102.1 * ps, charlib::bracket_at(102 * ps, 2 * ps)).value == Catch::Approx(104 * ps).margin(1e-15));
+    for (double moved : {140.0, 64.0, 1752.0, -1360.0}) {
+        charlib::Threshold from_earlier = search_step(moved * ps, charlib::bracket_at(102 * ps, 2 * ps));
+        charlib::Threshold from_table = search_step(moved * ps, {moved * ps + 30 * ps, 8 * ps});
+        CHECK(from_earlier.value == Catch::Approx(from_table.value).margin(1e-15));
+        CHECK(from_earlier.value == Catch::Approx(moved * ps).margin(1e-15));
+        CHECK(from_earlier.runs > 2);
+    }
+}
+
+namespace {
+charlib::Cell earlier_cell() {
+    std::vector<double> axis{0.0186, 0.51636, 2.5074};
+    charlib::Table table{"related_pin_transition", "constrained_pin_transition", axis, axis,
+                         {{-0.031, -0.123, -0.239}, {0.279, 0.155, 0.011}, {1.751, 1.573, 1.321}}};
+    charlib::Table hold = table;
+    hold.values = {{-0.095, -0.141, -0.281}, {-0.319, -0.359, -0.495}, {-0.981, -1.063, -1.361}};
+    charlib::Timing setup{"CLK", "setup_rising", "", "", {{"rise_constraint", table}}};
+    charlib::Timing held{"CLK", "hold_falling", "", "", {{"rise_constraint", hold}}};
+    charlib::Pin a0;
+    a0.name = "A0";
+    a0.timing = {setup, held};
+    charlib::Cell cell;
+    cell.name = "tsz_mlfoot4_1";
+    cell.pins = {a0};
+    return cell;
+}
+}  // namespace
+
+TEST_CASE("an earlier library's setup and hold values are read less the guard, and only where they fit") {
+    std::vector<double> axis{0.0186, 0.51636, 2.5074};
+    charlib::Cell cell = earlier_cell();
+    CHECK(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", axis, 0, 0) ==
+          Catch::Approx(-36 * ps).margin(1e-15));
+    CHECK(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", axis, 2, 1) ==
+          Catch::Approx(1568 * ps).margin(1e-15));
+    CHECK(charlib::previous_constraint(&cell, "A0", "hold_falling", "rise_constraint", axis, 1, 2) ==
+          Catch::Approx(-500 * ps).margin(1e-15));
+    // no library, another pin, check or edge, other axes, a point off the table
+    CHECK(std::isnan(charlib::previous_constraint(nullptr, "A0", "setup_rising", "rise_constraint", axis, 0, 0)));
+    CHECK(std::isnan(charlib::previous_constraint(&cell, "B0", "setup_rising", "rise_constraint", axis, 0, 0)));
+    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_falling", "rise_constraint", axis, 0, 0)));
+    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_rising", "fall_constraint", axis, 0, 0)));
+    std::vector<double> other{0.0186, 0.6, 2.5074};
+    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", other, 0, 0)));
+    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", axis, 3, 0)));
+}
+
 TEST_CASE("a prediction that is not a number stops the search") {
     CHECK_THROWS_WITH(search_step(100 * ps, {std::nan(""), 8 * ps}, "tsz_mlfoot4_1 at tt: hold of A0 rising"),
                       ContainsSubstring("tsz_mlfoot4_1 at tt: hold of A0 rising: the predicted bracket is not a number"));

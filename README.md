@@ -12,7 +12,7 @@ The footless and current-mirror match lines, the slices, the domino OR and the s
 
 ## Build and test
 
-The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout's Python module in `$PYTHON_EXE`, ngspice with its shared library (libngspice), Magic, Netgen, OpenROAD, OpenSTA, Yosys, Icarus Verilog, and `signoff`, the sign-off command on the machine's PATH. Debian packages: cmake, g++, make, ccache, nlohmann-json3-dev, libtoml11-dev and catch2 (`.ci/run` installs them). With ccache, every copy of the tree (each fault's) shares one compiler cache, `$CCACHE_DIR` or `/tmp/tarsize-ccache`, so a fault's copy compiles only the file its patch touches; the test faults/keeper_width_halved_build checks that. The tool builds at -O2 without debug information, because signoff copies the whole build tree for every fault; `make tool BUILD_TYPE=RelWithDebInfo` gives a debug build.
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout's Python module in `$PYTHON_EXE`, ngspice with its shared library (libngspice), Magic, Netgen, OpenROAD, OpenSTA, Yosys, Icarus Verilog, and `signoff`, the sign-off command on the machine's PATH. Debian packages: cmake, g++, make, ccache, nlohmann-json3-dev, libtoml11-dev and catch2 (`.ci/run` installs them). With ccache, every copy of the tree (each fault's) shares one compiler cache, `$CCACHE_DIR` or `/tmp/tarsize-ccache`, so a fault's copy compiles only the file its patch touches; the test faults/keeper_width_halved_build checks that. The tool builds at -O1 without debug information, because signoff copies the whole build tree for every fault and the compile is a large part of CI, and toml11's parser is compiled once for the whole tool (src/toml/instances.cpp); `make tool BUILD_TYPE=RelWithDebInfo` gives a debug build.
 
 On a fresh machine, from the top of the checkout:
 
@@ -24,7 +24,7 @@ On a fresh machine, from the top of the checkout:
 
 `make library` ends with `signoff run signoff/tarsize.toml`. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the best verdict is `SIGNOFF OPEN`, and no release is cut.
 
-`make commit-views` copies the LEF and CDL of a fresh build into `cells/`, and `make commit-lib` copies the Liberty (`cells/lib/tarsize_CORNER.lib`), the transient step records (`cells/lib/steps_CORNER.toml`) and the Verilog (`cells/verilog`) of a fresh characterisation, where they are committed. A cell whose extracted netlist matches its step record skips the step study; `make lib STUDY=1` studies every cell again (doc/charlib.rst, Transient step). Characterisation takes several minutes, most of it the setup and hold searches of tsz_mlfoot4_1; `build/lib/CORNER/report.txt` gives each cell's wall and CPU time and every search with its runs. `.ci/run` prints the wall and CPU time of every step (doc/ci.rst). After a change to a cell, `make lib` must run again before `make test`, because the tests read the libraries and netlists in build/. After a change that moves the layout of tsz_mlfoot4_1, the test agreement/provenance_committed fails until `make rescore` (or `make loop`) has written sizes and picks from the new extraction. `make template` measures the row template again from the kit's sg13g2_inv_1 and sg13g2_fill_1 into `tech/template.toml`.
+`make commit-views` copies the LEF and CDL of a fresh build into `cells/`, and `make commit-lib` copies the Liberty (`cells/lib/tarsize_CORNER.lib`), the transient step records (`cells/lib/steps_CORNER.toml`) and the Verilog (`cells/verilog`) of a fresh characterisation, where they are committed. A cell whose extracted netlist matches its step record skips the step study; `make lib STUDY=1` studies every cell again (doc/charlib.rst, Transient step). Each setup and hold search starts at the committed library's value for its point and lands on the same value from any start; `make lib COLD=1` starts them from the table alone (doc/charlib.rst, Threshold searches). Characterisation takes several minutes, most of it the setup and hold searches of tsz_mlfoot4_1; `build/lib/CORNER/report.txt` gives each cell's wall and CPU time and every search with its runs. `.ci/run` prints the wall and CPU time of every step (doc/ci.rst). After a change to a cell, `make lib` must run again before `make test`, because the tests read the libraries and netlists in build/. After a change that moves the layout of tsz_mlfoot4_1, the test agreement/provenance_committed fails until `make rescore` (or `make loop`) has written sizes and picks from the new extraction. `make template` measures the row template again from the kit's sg13g2_inv_1 and sg13g2_fill_1 into `tech/template.toml`.
 
 ## Layout
 
