@@ -77,7 +77,8 @@ STEPS = $(if $(STUDY),,$(wildcard cells/lib/steps_$*.toml))
 # Each setup and hold search starts at the committed library's value for its point. The search
 # runs on a fixed grid and must see that point pass and the one below fail, so the library it
 # makes is the same from any start; a value that has moved costs runs, not accuracy. COLD=1
-# starts every search from the brackets extrapolated from its table alone.
+# starts every search from the brackets extrapolated from its table alone, which is the run to
+# make after a change to the characteriser's stimulus or search.
 PREVIOUS = $(if $(COLD),,$(wildcard cells/lib/tarsize_$*.lib))
 lib-%:
 	OMP_NUM_THREADS=1 $(TOOL) characterise --corner $* --out $(LIB) $(if $(STEPS),--steps $(STEPS)) \

@@ -191,11 +191,13 @@ nothing found before them tells how far a slower CLK or data transition moves th
 
 Once a cell's library is committed, its searches start there instead. ``make lib`` hands each
 corner its committed library (cells/lib/tarsize_CORNER.lib) as ``--previous``, and a setup or hold
-point that the library holds starts at its value less the 5 ps guard: that grid point and the one
-below. Where the threshold has not moved, the point passes, the one below fails, and the search
-ends in two runs. Where it has moved, the bracket widens as above and lands on the same grid point
-as from any other start, so the committed start changes the runs and never the value. A cell,
-table or axis that the library does not hold falls back to the extrapolated brackets, and
+point that the library holds starts at its value less the 5 ps guard, moved by as much as the
+table's last point moved from its own committed value: that grid point and the one below. Where
+the threshold has not moved, the point passes, the one below fails, and the search ends in two
+runs. Where it has moved, the bracket widens as above and lands on the same grid point as from
+any other start, so the committed start changes the runs and never the value. The library counts
+only for a cell whose netlist matches its step record, since both were made from that netlist. A
+cell, table or axis that the library does not hold falls back to the extrapolated brackets, and
 ``make lib COLD=1`` uses those alone. report.txt marks every search that started at the previous
 library and counts them on the cell's line. The CLK low width and the other pins' checks do not
 use it, because most of them take one run already.
@@ -205,13 +207,19 @@ twice with the tool of this change, once without and once with the committed sta
 libraries identical to the committed ones, apart from the first line. With the committed start
 tsz_mlfoot4_1 took 2.12, 2.29 and 2.11 runs per search at tt, ss and fs_hot, its setup and hold
 phase at tt took 264 simulations against 581, and the cell took 897 s of CPU over the three
-corners against 1,373 s without it, each run on a machine shared with other work.
+corners against 1,373 s without it, each run on a machine shared with other work. In the run 'shifted
+start, 2026-12-21' a start from a copy of the tt library with every A0 and B0 constraint 100 ps
+higher gave the same library
+again in 3.31 runs per search, 13 runs at the first point of each of the eight tables and two at
+nearly every other.
 
 A start at the committed value keeps one weakness of any fixed start. If a check were not
 monotone near its threshold (passing, failing and passing again within a few grid steps), the
 point found would depend on the start, and the committed start would keep finding the committed
-point. A cold run would show such a case, and ``make lib COLD=1`` is the one to run after a change
-to the characteriser's stimulus.
+point. A cold run can show such a case as a moved entry, and ``make lib COLD=1`` is the one to
+run after a change to the characteriser's stimulus. The review of this start ran every one of the
+74 checks of tsz_mlfoot4_1 at tt and fs_hot four grid steps either side of its threshold, and
+each failed below and passed above (doc/design_review.rst, Committed start review).
 
 Before this grid, a search stopped when its bracket was no wider than 2 ps by a floating-point
 comparison, and rounding let some searches bisect once more to 1 ps. Those tables sit on an odd

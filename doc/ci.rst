@@ -524,6 +524,14 @@ differ, so each slice gets a set of its own.
 Before the new method the drawn cells took 2,012 s (tsz_mlfoot4_1 516, 770 and 584 s of wall of
 its single-threaded process at tt, ss and fs_hot). They now take 1,526 s.
 
+The table counts every search from its extrapolated bracket, which is what a cell's first
+characterisation costs. In CI a cell whose library is committed starts its searches at that
+library (doc/charlib.rst, Threshold searches). In the runs 'cold O1 and warm O1, 2026-12-21'
+that took tsz_mlfoot4_1 from 1,373 s to 897 s over the three corners, 35% less, and its setup and
+hold phase at tt from 581 simulations to 264. The table is not recomputed for it. If every line fell
+by the same 35%, the characterisation line would fall by about 7,900 s, and the total below would
+still be above 120,000 s.
+
 Unit tests
 ~~~~~~~~~~
 
@@ -744,8 +752,9 @@ With tsz_mlfoot4_1 as the re-scored cell the re-scores would take 121 s and the 
 Step by step
 ~~~~~~~~~~~~
 
-The routed block is not built yet, so it stands at its budget line. The tool build was measured
-at 260 to 280 s for its 29 compiles at -O2 without -g, and is taken as 270 s.
+The routed block is not built yet, so it stands at its budget line. The tool build took 204 s in
+the run 'final4 532869b' for its 30 compiles at -O1 without -g, with toml11 compiled once, and
+is taken at that.
 
 .. list-table::
    :header-rows: 1
@@ -757,7 +766,7 @@ at 260 to 280 s for its 29 compiles at -O2 without -g, and is taken as 270 s.
      - over by (s)
    * - packages and build (4 min)
      - 480
-     - 276
+     - 210
      - within
    * - unit tests (5 min)
      - 600
@@ -785,14 +794,14 @@ at 260 to 280 s for its 29 compiles at -O2 without -g, and is taken as 270 s.
      -
    * - total
      - 7,200
-     - 132,852
-     - 125,652
+     - 132,786
+     - 125,586
 
 Where the plan does not close
 -----------------------------
 
-The ten-cell library comes to about 133,000 CPU seconds, 18.5 times the budget, or 18.5 hours
-on two cores. It exceeds the 60 minutes by about 125,700 CPU seconds. Three lines exceed their
+The ten-cell library comes to about 133,000 CPU seconds, 18.4 times the budget, or 18.4 hours
+on two cores. It exceeds the 60 minutes by about 125,600 CPU seconds. Three lines exceed their
 budget. Sign-off is 29 times its line, unit tests 66 times and characterisation 9 times. Packages
 and build, and cells and extraction, stay within theirs.
 

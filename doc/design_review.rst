@@ -512,3 +512,85 @@ it. The figures below come from those runs unless a row names another.
        .spiceinit, not signoff's.
      - doc/loop.rst, Agreement and provenance
      - accepted
+
+Committed start review
+----------------------
+
+The start of the setup and hold searches at the committed library, toml11 compiled once and the
+tool at -O1 were checked before they landed by their own runs: stand-in searches, characterisations
+of tsz_mlfoot4_1 at tt and fs_hot from a copy of the committed library with the A0 and B0
+entries moved by -100 to +300 ps, an instrumented copy that ran every one of the 74 checks at tt
+and fs_hot four grid steps either side of its threshold, builds at -O1 and -O2, and a reading of
+the change. ss was not scanned, no point more than 8 ps from a threshold was run, and no
+sign-off or CI run was part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The change as read left out src/toml/instances.cpp and the two new test libraries, so a
+       clean clone would stop at CMake's configure.
+     - blocks the mission
+     - The three files are in the commit that brought the change.
+     - the clean-clone CI run 'final4 532869b'
+     - closed
+   * - C2
+     - A threshold that has moved costs more runs from a one-step bracket than from the
+       extrapolated one. From a library with A0 and B0 moved by -100 to +300 ps, tsz_mlfoot4_1
+       took 7.3 runs per search and 851 simulations at tt, against 6.41 and 784 from cold.
+     - costs a budget
+     - After a table's first point, a search starts at the earlier value moved by as much as the
+       table's last point moved. The earlier library counts only for a netlist that matches its
+       step record. With every entry 100 ps higher a tt run took 3.31 runs per search.
+     - the run 'shifted start, 2026-12-21', charlib/a step recorded for the same netlist is used,
+       and one for another netlist is studied again
+     - closed
+   * - C3
+     - CI's make lib no longer derives the library from the extrapolated brackets. On a stand-in
+       that passes at 90 ps and from 100 ps up, an earlier value of 90 ps is confirmed in two
+       runs while a cold search finds 100 ps, and a fault in the table predictions would show
+       only with the next new cell.
+     - wrong result
+     - None in CI. A cold corner on every landing costs 130 to 205 s of CPU against the 4,030 s
+       of the CI cost issue. The scan found every check of the drawn cell monotone within four
+       grid steps, the predictions have their own tests on stand-ins, and make lib COLD=1 is the
+       run to make after a change to the stimulus or search (doc/charlib.rst).
+     - the searches' tests in charlib, the review's scan
+     - accepted
+   * - C4
+     - Where the other side state of a setup binds, the library holds that state's threshold, so
+       the first state's search walks down from it and the second starts at the first's value.
+     - minor
+     - None. The value is the same and only runs are lost, and the mismatching state binds at
+       every point of the committed tables.
+     - report.txt, which names the second search where one runs
+     - accepted
+   * - C5
+     - A table raised by another pin's excess sits above the pin's own threshold and may be off the
+       2 ps grid. A start 1 ps above took 3 runs and 7 ps above 6, with the same value.
+     - minor
+     - None. No table is raised today, and report.txt names every raise.
+     - report.txt
+     - accepted
+   * - C6
+     - src/toml/instances.cpp instantiates only what the tool calls. A file that calls toml::parse
+       on a std::filesystem::path or toml::format fails to link.
+     - minor
+     - None. The failure is at link time with the template named, and each unused instance would
+       add to the compile that this change shortens.
+     - the tool's link
+     - accepted
+   * - C7
+     - doc/charlib.rst and doc/ci.rst did not describe the committed start, COLD=1 or the new count
+       in report.txt.
+     - minor
+     - Both describe them, with the runs that measured them.
+     - doc/charlib.rst, Threshold searches, and doc/ci.rst
+     - closed

@@ -1017,17 +1017,25 @@ Cell Footed::run() {
             own.emplace(check + " fall", TablePrediction(cs, cs, first, twins ? &twins->at(check + " fall") : nullptr,
                                                          &own.at(check + " rise")));
         }
-        // A point that the previous library has starts at its value, on the 2 ps grid: the grid
-        // point there must pass and the one below fail, or the bracket widens.
+        // A point that the previous library has starts at its value, moved by as much as the
+        // table's last point moved from its own, on the 2 ps grid. The grid point there must pass
+        // and the one below fail, or the bracket widens.
         auto previous_at = [&](const std::string &type, bool rising, std::size_t i, std::size_t j) {
             return previous_constraint(previous_, pin, type, rising ? "rise_constraint" : "fall_constraint", cs, i, j);
         };
+        std::map<const TablePrediction *, double> moved;
         auto start = [&](const TablePrediction &table, const std::string &type, bool rising, std::size_t i,
                          std::size_t j) {
             double value = previous_at(type, rising, i, j);
             if (!std::isfinite(value)) return table.next(i, j);
             ++report_.from_previous;
-            return bracket_at(value, 2 * ps);
+            return bracket_at(value + moved[&table], 2 * ps);
+        };
+        auto keep = [&](TablePrediction &table, const std::string &type, bool rising, std::size_t i, std::size_t j,
+                        double value) {
+            table.found(i, j, value);
+            double before = previous_at(type, rising, i, j);
+            if (std::isfinite(before)) moved[&table] = value - before;
         };
         auto from = [&](const std::string &type, bool rising, std::size_t i, std::size_t j) {
             return std::string(std::isfinite(previous_at(type, rising, i, j)) ? ", from the previous library" : "");
@@ -1059,7 +1067,7 @@ Cell Footed::run() {
                             binding[rising] = !first;
                         }
                     }
-                    setup_table.found(i, j, value);
+                    keep(setup_table, "setup_rising", rising, i, j, value);
                     (rising ? setup.rise : setup.fall).values[i][j] = to_ns(value + guard);
 
                     // only a change to a mismatch can disturb after CLK falls
@@ -1069,7 +1077,7 @@ Cell Footed::run() {
                                          start(hold_table, "hold_falling", rising, i, j), 2 * ps,
                                          at_corner() + ": hold of " + pin + " " + edge + point +
                                              from("hold_falling", rising, i, j));
-                    hold_table.found(i, j, held);
+                    keep(hold_table, "hold_falling", rising, i, j, held);
                     (rising ? hold.rise : hold.fall).values[i][j] = to_ns(held + guard);
                 }
             }
@@ -1237,6 +1245,12 @@ Cell Characteriser::run(const CellSpec &spec, CellReport &report, const StepReco
     Bench bench(session_, corner_, pdk_root_, spec, report);
     Axes axes = axes_for(spec.name);
     double step = recorded ? record->step : 0;
+    // An earlier library is a start only for the netlist its step record was made on.
+    if (previous && !recorded) {
+        report.notes.push_back("the previous library's values are of another netlist or of none recorded, so the "
+                               "searches start from their tables");
+        previous = nullptr;
+    }
     Cell cell = footed(spec) ? Footed(bench, spec, axes, report, step, previous).run()
                              : static_cell(bench, spec, axes, report, step);
     if (recorded) {

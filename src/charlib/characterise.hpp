@@ -137,7 +137,8 @@ class Characteriser {
     // A record of the same netlist sets the step and no study runs; with any other record, or
     // none, the step is studied. Setup and hold searches start at `previous`'s values where it
     // has them (the same cell in an earlier library of the corner), and elsewhere at the
-    // brackets extrapolated from the table.
+    // brackets extrapolated from the table. `previous` counts only with a step record of the
+    // same netlist, since both were made from it.
     Cell run(const CellSpec &cell, CellReport &report, const StepRecord *record = nullptr,
              const Cell *previous = nullptr);
 

@@ -390,18 +390,23 @@ TEST_CASE("a step recorded for the same netlist is used, and one for another net
     sim::Session session(folder / "run", pdk_root());
     charlib::Characteriser characteriser(session, typical(), pdk_root());
 
+    // an earlier library counts as a start only beside a record of the same netlist
+    charlib::Cell earlier;
+    earlier.name = "capbuf";
+
     charlib::CellReport same;
     charlib::StepRecord record = record_of(50e-12, sha);
-    characteriser.run(capbuf_spec(), same, &record);
+    characteriser.run(capbuf_spec(), same, &record, &earlier);
     CHECK(same.step == Catch::Approx(50e-12));
     CHECK(same.step_lines == record.study);
     CHECK(same.step_record.netlist_sha256 == sha);
     REQUIRE_FALSE(same.notes.empty());
     CHECK_THAT(same.notes.front(), ContainsSubstring("recorded for this netlist"));
+    for (const std::string &note : same.notes) CHECK_THAT(note, !ContainsSubstring("previous library"));
 
     charlib::CellReport other;
     charlib::StepRecord stale = record_of(50e-12, std::string(64, 'f'));
-    characteriser.run(capbuf_spec(), other, &stale);
+    characteriser.run(capbuf_spec(), other, &stale, &earlier);
     CHECK(other.step != Catch::Approx(50e-12));
     CHECK(other.step_record.netlist_sha256 == sha);
     CHECK(other.step_record.step == Catch::Approx(other.step));
@@ -409,6 +414,9 @@ TEST_CASE("a step recorded for the same netlist is used, and one for another net
     CHECK(other.simulations > same.simulations);
     REQUIRE_FALSE(other.notes.empty());
     CHECK_THAT(other.notes.front(), ContainsSubstring("studied again"));
+    bool refused = false;
+    for (const std::string &note : other.notes) refused = refused || note.find("previous library") != std::string::npos;
+    CHECK(refused);
 }
 
 TEST_CASE("a missing netlist stops the cell") {
