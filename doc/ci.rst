@@ -223,6 +223,70 @@ six fault copies compiled 113 of their 126 objects, where the before run here co
 so the fault copies had less to give here. The run after the new method is 17% below the before
 run and 368 s above 4,030 s, and tsz_mlfoot4_1's 1,411 s is 11 s above the 1,400 s set for it.
 
+The run after the committed start
+---------------------------------
+
+Three later changes took CI further. Each setup and hold search starts at the committed library
+(doc/charlib.rst, Threshold searches), toml11's parser is compiled once for the whole tool, and
+the tool compiles at -O1. The pair 'base4 c4b1352' and 'final4 532869b' ran side by side, each
+held to two cores of its own, with c4b1352 at the method of the run above. The run 'final5
+b11c9f0' then ran alone, the same way as the before run, with the committed start in its final
+form. base4 passed 206 of 206 tests and the other two 211 of 211. All three ended in SIGNOFF
+OPEN on routed, liberty and spec only, with rebuilt 15 of 15 and faults 6 of 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - step (wall / CPU, s)
+     - base4 c4b1352
+     - final4 532869b
+     - final5 b11c9f0
+   * - packages
+     - 6 / 6
+     - 5 / 5
+     - 5 / 5
+   * - tool
+     - 176 / 323
+     - 113 / 204
+     - 108 / 200
+   * - cell views
+     - 1 / 2
+     - 2 / 1
+     - 1 / 2
+   * - extraction and characterisation
+     - 855 / 1,412
+     - 565 / 922
+     - 531 / 946
+   * - unit tests
+     - 653 / 1,145
+     - 597 / 1,110
+     - 621 / 1,220
+   * - signoff
+     - 1,054 / 1,806
+     - 1,069 / 1,753
+     - 780 / 1,502
+   * - total
+     - 2,745 / 4,694
+     - 2,351 / 3,995
+     - 2,046 / 3,875
+
+In final5 /usr/bin/time gave 3,798.7 s of user and 76.3 s of system time, in 34:06 of wall.
+tsz_mlfoot4_1 took 296, 390 and 190 s of CPU at tt, ss and fs_hot, 876 s in all, with 1,367
+simulations and 2.11 to 2.29 runs per search. In the pair it took 854 s against 1,344 s. The
+tool step fell from 323 s to 204 s. The constraint re-checks, which did not change, took 849 s
+of the unit tests in final5.
+
+The pair ran at a heavier load than the earlier pair: c4b1352 took 4,694 s here, where the same
+method took 4,113 s in the run 'final2 49257fc'. Within the pair, the new head took 15% less.
+final5 is 3,875 s, 155 s below the 4,030 s that the repair aimed at, and 27% below the before
+run. Its tsz_mlfoot4_1 is 524 s below the 1,400 s set for it.
+
+The six fault builds took 170 s of CPU at b11c9f0, measured one after another in copies made
+like signoff's, with LC_CTYPE set and a compiler cache holding only the main build. The four
+view builds took 7.4 to 7.8 s and compiled mlfoot4.cpp only, and the pre-layout pair took 78 s
+and 62 s, of which their re-scores were 60 s and 59 s.
+
 Projection for the ten-cell library
 -----------------------------------
 
