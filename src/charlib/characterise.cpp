@@ -459,11 +459,11 @@ Threshold search_threshold(const std::function<bool(double)> &passes, Bracket st
 
 Bracket bracket_at(double value, double resolution) { return {value - resolution / 2, resolution / 2}; }
 
-double previous_constraint(const Cell *previous, const std::string &pin, const std::string &timing_type,
-                           const std::string &table, const std::vector<double> &axis, std::size_t row,
-                           std::size_t column) {
-    double none = std::nan("");
-    if (!previous) return none;
+std::vector<std::vector<double>> previous_constraints(const Cell *previous, const std::string &pin,
+                                                      const std::string &timing_type, const std::string &table,
+                                                      const std::vector<double> &axis) {
+    std::vector<std::vector<double>> values(axis.size(), std::vector<double>(axis.size(), std::nan("")));
+    if (!previous) return values;
     auto same = [&](const std::vector<double> &index) {
         if (index.size() != axis.size()) return false;
         for (std::size_t k = 0; k < axis.size(); ++k)
@@ -476,14 +476,16 @@ double previous_constraint(const Cell *previous, const std::string &pin, const s
             if (t.related_pin != "CLK" || t.timing_type != timing_type) continue;
             auto found = t.tables.find(table);
             if (found == t.tables.end()) continue;
-            const Table &values = found->second;
-            if (!same(values.index_1) || !same(values.index_2) || row >= values.values.size() ||
-                column >= values.values[row].size())
-                return none;
-            return values.values[row][column] * ns - guard;
+            const Table &entries = found->second;
+            if (!same(entries.index_1) || !same(entries.index_2) || entries.values.size() != axis.size()) return values;
+            for (std::size_t i = 0; i < axis.size(); ++i) {
+                if (entries.values[i].size() != axis.size()) return values;
+                for (std::size_t j = 0; j < axis.size(); ++j) values[i][j] = entries.values[i][j] * ns - guard;
+            }
+            return values;
         }
     }
-    return none;
+    return values;
 }
 
 TablePrediction::TablePrediction(std::vector<double> rows, std::vector<double> columns, double first_guess,
@@ -493,6 +495,19 @@ TablePrediction::TablePrediction(std::vector<double> rows, std::vector<double> c
     for (const TablePrediction *other : {twin_, partner_})
         if (other && (other->rows_ != rows_ || other->columns_ != columns_))
             throw std::runtime_error("a constraint table's twin or partner has other axes");
+}
+
+void TablePrediction::start_from(std::vector<std::vector<double>> earlier, double resolution) {
+    if (earlier.size() != rows_.size()) throw std::runtime_error("an earlier constraint table has other axes");
+    for (const auto &row : earlier)
+        if (row.size() != columns_.size()) throw std::runtime_error("an earlier constraint table has other axes");
+    if (!(resolution > 0)) throw std::runtime_error("an earlier constraint table needs a positive resolution");
+    earlier_ = std::move(earlier);
+    resolution_ = resolution;
+}
+
+bool TablePrediction::from_earlier(std::size_t row, std::size_t column) const {
+    return row < earlier_.size() && column < earlier_[row].size() && std::isfinite(earlier_[row][column]);
 }
 
 bool TablePrediction::known(std::size_t row, std::size_t column) const {
@@ -518,6 +533,15 @@ void TablePrediction::found(std::size_t row, std::size_t column, double value) {
 // a straight line through the rows before it.
 Bracket TablePrediction::next(std::size_t i, std::size_t j) const {
     constexpr double ps = 1e-12;
+    if (from_earlier(i, j)) {
+        double moved = 0;
+        for (auto it = order_.rbegin(); it != order_.rend(); ++it)
+            if (from_earlier(it->first, it->second)) {
+                moved = at(it->first, it->second) - earlier_[it->first][it->second];
+                break;
+            }
+        return bracket_at(earlier_[i][j] + moved, resolution_);
+    }
     if (order_.empty()) return {twin_ && twin_->known(i, j) ? twin_->at(i, j) : first_guess_, first_half_width};
 
     auto near = [](std::size_t a, std::size_t b) { return a > b ? a - b : b - a; };
@@ -1017,28 +1041,18 @@ Cell Footed::run() {
             own.emplace(check + " fall", TablePrediction(cs, cs, first, twins ? &twins->at(check + " fall") : nullptr,
                                                          &own.at(check + " rise")));
         }
-        // A point that the previous library has starts at its value, moved by as much as the
-        // table's last point moved from its own, on the 2 ps grid. The grid point there must pass
-        // and the one below fail, or the bracket widens.
-        auto previous_at = [&](const std::string &type, bool rising, std::size_t i, std::size_t j) {
-            return previous_constraint(previous_, pin, type, rising ? "rise_constraint" : "fall_constraint", cs, i, j);
-        };
-        std::map<const TablePrediction *, double> moved;
-        auto start = [&](const TablePrediction &table, const std::string &type, bool rising, std::size_t i,
-                         std::size_t j) {
-            double value = previous_at(type, rising, i, j);
-            if (!std::isfinite(value)) return table.next(i, j);
-            ++report_.from_previous;
-            return bracket_at(value + moved[&table], 2 * ps);
-        };
-        auto keep = [&](TablePrediction &table, const std::string &type, bool rising, std::size_t i, std::size_t j,
-                        double value) {
-            table.found(i, j, value);
-            double before = previous_at(type, rising, i, j);
-            if (std::isfinite(before)) moved[&table] = value - before;
-        };
-        auto from = [&](const std::string &type, bool rising, std::size_t i, std::size_t j) {
-            return std::string(std::isfinite(previous_at(type, rising, i, j)) ? ", from the previous library" : "");
+        if (previous_)
+            for (const auto &[name, type] : {std::pair{"setup", "setup_rising"}, std::pair{"hold", "hold_falling"}})
+                for (bool rising : {true, false})
+                    own.at(std::string(name) + (rising ? " rise" : " fall"))
+                        .start_from(previous_constraints(previous_, pin, type,
+                                                         rising ? "rise_constraint" : "fall_constraint", cs),
+                                    2 * ps);
+        auto search_table = [&](const std::function<bool(double)> &works, const TablePrediction &table,
+                                std::size_t i, std::size_t j, const std::string &what) {
+            bool earlier = table.from_earlier(i, j);
+            if (earlier) ++report_.from_previous;
+            return search(works, table.next(i, j), 2 * ps, what + (earlier ? ", from the previous library" : ""));
         };
         // partner level that bound last, starting with the one that makes a mismatch
         std::map<bool, bool> binding{{true, false}, {false, true}};
@@ -1056,9 +1070,8 @@ Cell Footed::run() {
                     bool first = binding[rising];
                     DataChange c1{pin, partner, rising, first, cs[i], cs[j]};
                     DataChange c2{pin, partner, rising, !first, cs[i], cs[j]};
-                    double value = search([&](double x) { return setup_works(c1, x); },
-                                          start(setup_table, "setup_rising", rising, i, j), 2 * ps,
-                                          setup_text(first) + from("setup_rising", rising, i, j));
+                    double value = search_table([&](double x) { return setup_works(c1, x); }, setup_table, i, j,
+                                                setup_text(first));
                     if (!setup_works(c2, value)) {
                         double other = search([&](double x) { return setup_works(c2, x); },
                                               {value + 8 * ps, 8 * ps, true}, 2 * ps, setup_text(!first));
@@ -1067,17 +1080,15 @@ Cell Footed::run() {
                             binding[rising] = !first;
                         }
                     }
-                    keep(setup_table, "setup_rising", rising, i, j, value);
+                    setup_table.found(i, j, value);
                     (rising ? setup.rise : setup.fall).values[i][j] = to_ns(value + guard);
 
                     // only a change to a mismatch can disturb after CLK falls
                     DataChange c{pin, partner, rising, !rising, cs[i], cs[j]};
                     TablePrediction &hold_table = own.at(rising ? "hold rise" : "hold fall");
-                    double held = search([&](double h) { return hold_works(c, h); },
-                                         start(hold_table, "hold_falling", rising, i, j), 2 * ps,
-                                         at_corner() + ": hold of " + pin + " " + edge + point +
-                                             from("hold_falling", rising, i, j));
-                    keep(hold_table, "hold_falling", rising, i, j, held);
+                    double held = search_table([&](double h) { return hold_works(c, h); }, hold_table, i, j,
+                                               at_corner() + ": hold of " + pin + " " + edge + point);
+                    hold_table.found(i, j, held);
                     (rising ? hold.rise : hold.fall).values[i][j] = to_ns(held + guard);
                 }
             }

@@ -92,14 +92,13 @@ struct Threshold {
 Threshold search_threshold(const std::function<bool(double)> &passes, Bracket start, double resolution, int limit,
                            const std::string &what);
 
-// The value an earlier library of the same corner (the committed one) gives a setup or hold
-// table at point (row, column), as the search found it: the entry less the guard that the
-// characteriser adds. NaN where that library has no such cell, pin, check or table, or where the
-// table's axes are not `axis` by `axis` (ns). A search that starts there takes two runs when the
-// threshold has not moved, and lands on the same grid point from any other start.
-double previous_constraint(const Cell *previous, const std::string &pin, const std::string &timing_type,
-                           const std::string &table, const std::vector<double> &axis, std::size_t row,
-                           std::size_t column);
+// The values an earlier library of the same corner (the committed one) gives a setup or hold
+// table, as the search found them: the entries less the guard that the characteriser adds, `axis`
+// by `axis` (ns). All NaN where that library has no such cell, pin, check or table, or where the
+// table has other axes.
+std::vector<std::vector<double>> previous_constraints(const Cell *previous, const std::string &pin,
+                                                      const std::string &timing_type, const std::string &table,
+                                                      const std::vector<double> &axis);
 
 // The bracket of a search that starts at an earlier value on its grid: that grid point and the
 // one below, so that a threshold that has not moved takes two runs.
@@ -108,7 +107,10 @@ Bracket bracket_at(double value, double resolution);
 // Brackets for the points of one constraint table, extrapolated from its points found so far.
 // A table with a finished twin of the same shape (the other side of the segment) takes the
 // twin's steps between points and its own offset from the twin instead. A table with a partner
-// (the other data edge of the same check) takes the partner's steps along its first row.
+// (the other data edge of the same check) takes the partner's steps along its first row. A
+// point that an earlier library holds starts there instead, moved by as much as the last point
+// found moved from its earlier value: one grid step, so that a threshold that has not moved takes
+// two runs, and any other lands on the same grid point as from any start.
 class TablePrediction {
   public:
     // the first point of a table, with no neighbour, searches this bracket
@@ -116,6 +118,10 @@ class TablePrediction {
 
     TablePrediction(std::vector<double> rows, std::vector<double> columns, double first_guess,
                     const TablePrediction *twin = nullptr, const TablePrediction *partner = nullptr);
+
+    // earlier values of this table, NaN where there is none, on the search's grid of `resolution`
+    void start_from(std::vector<std::vector<double>> earlier, double resolution);
+    bool from_earlier(std::size_t row, std::size_t column) const;
 
     Bracket next(std::size_t row, std::size_t column) const;
     void found(std::size_t row, std::size_t column, double value);
@@ -126,7 +132,8 @@ class TablePrediction {
     std::vector<double> rows_, columns_;
     double first_guess_;
     const TablePrediction *twin_, *partner_;
-    std::vector<std::vector<double>> values_;
+    std::vector<std::vector<double>> values_, earlier_;
+    double resolution_ = 0;
     std::vector<std::pair<std::size_t, std::size_t>> order_;
 };
 

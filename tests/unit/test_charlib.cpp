@@ -238,20 +238,46 @@ charlib::Cell earlier_cell() {
 TEST_CASE("an earlier library's setup and hold values are read less the guard, and only where they fit") {
     std::vector<double> axis{0.0186, 0.51636, 2.5074};
     charlib::Cell cell = earlier_cell();
-    CHECK(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", axis, 0, 0) ==
-          Catch::Approx(-36 * ps).margin(1e-15));
-    CHECK(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", axis, 2, 1) ==
-          Catch::Approx(1568 * ps).margin(1e-15));
-    CHECK(charlib::previous_constraint(&cell, "A0", "hold_falling", "rise_constraint", axis, 1, 2) ==
+    auto setup = charlib::previous_constraints(&cell, "A0", "setup_rising", "rise_constraint", axis);
+    CHECK(setup[0][0] == Catch::Approx(-36 * ps).margin(1e-15));
+    CHECK(setup[2][1] == Catch::Approx(1568 * ps).margin(1e-15));
+    CHECK(charlib::previous_constraints(&cell, "A0", "hold_falling", "rise_constraint", axis)[1][2] ==
           Catch::Approx(-500 * ps).margin(1e-15));
-    // no library, another pin, check or edge, other axes, a point off the table
-    CHECK(std::isnan(charlib::previous_constraint(nullptr, "A0", "setup_rising", "rise_constraint", axis, 0, 0)));
-    CHECK(std::isnan(charlib::previous_constraint(&cell, "B0", "setup_rising", "rise_constraint", axis, 0, 0)));
-    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_falling", "rise_constraint", axis, 0, 0)));
-    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_rising", "fall_constraint", axis, 0, 0)));
+    // no library, another pin, check or edge, other axes
+    auto none = [](const std::vector<std::vector<double>> &values) {
+        for (const auto &row : values)
+            for (double value : row)
+                if (!std::isnan(value)) return false;
+        return values.size() == 3;
+    };
+    CHECK(none(charlib::previous_constraints(nullptr, "A0", "setup_rising", "rise_constraint", axis)));
+    CHECK(none(charlib::previous_constraints(&cell, "B0", "setup_rising", "rise_constraint", axis)));
+    CHECK(none(charlib::previous_constraints(&cell, "A0", "setup_falling", "rise_constraint", axis)));
+    CHECK(none(charlib::previous_constraints(&cell, "A0", "setup_rising", "fall_constraint", axis)));
     std::vector<double> other{0.0186, 0.6, 2.5074};
-    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", other, 0, 0)));
-    CHECK(std::isnan(charlib::previous_constraint(&cell, "A0", "setup_rising", "rise_constraint", axis, 3, 0)));
+    CHECK(none(charlib::previous_constraints(&cell, "A0", "setup_rising", "rise_constraint", other)));
+}
+
+TEST_CASE("a table with earlier values starts there, moved as its last point moved") {
+    std::vector<double> axis{0.0186, 0.51636, 2.5074};
+    double none = std::nan("");
+    charlib::TablePrediction table(axis, axis, 50 * ps);
+    table.start_from({{-36 * ps, -128 * ps, none}, {274 * ps, 150 * ps, 6 * ps}, {none, none, none}}, 2 * ps);
+    CHECK(table.from_earlier(0, 0));
+    CHECK_FALSE(table.from_earlier(0, 2));
+    CHECK(table.next(0, 0).centre == Catch::Approx(-37 * ps));
+    CHECK(table.next(0, 0).half_width == Catch::Approx(1 * ps));
+    // the first point came out 10 ps higher, and so does the next start
+    table.found(0, 0, -26 * ps);
+    CHECK(table.next(0, 1).centre == Catch::Approx(-119 * ps));
+    table.found(0, 1, -128 * ps);
+    // a point without an earlier value goes by the table, and the move is the last earlier point's
+    CHECK(table.next(0, 2).centre == Catch::Approx(2 * -128 * ps + 26 * ps));
+    CHECK(table.next(0, 2).half_width == Catch::Approx(32 * ps));
+    table.found(0, 2, -240 * ps);
+    CHECK(table.next(1, 0).centre == Catch::Approx(273 * ps));
+    CHECK_THROWS_WITH(table.start_from({{0, 0, 0}}, 2 * ps), ContainsSubstring("other axes"));
+    CHECK_THROWS_WITH(table.start_from({{0, 0, 0}, {0, 0, 0}, {0, 0, 0}}, 0), ContainsSubstring("positive resolution"));
 }
 
 TEST_CASE("a prediction that is not a number stops the search") {
