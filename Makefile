@@ -26,7 +26,7 @@ VIEWS := build/views
 LIB := build/lib
 CORNERS := tt ss fs_hot
 
-.PHONY: all tool views commit-views extract loop rescore lib commit-lib template test signoff library clean
+.PHONY: all tool views commit-views extract precharge loop rescore lib commit-lib template test signoff library clean
 
 all: library
 
@@ -54,6 +54,12 @@ commit-views: views
 # the netlists that signoff simulates, in build/extracted
 extract: views
 	signoff extract signoff/tarsize.toml -j $(JOBS) --out build/extract
+
+# The CLK low phase of the evaluate stimulus, on the netlist of the committed sizes. It rewrites
+# cells/sizes/tsz_mlfoot4_1.precharge.toml, which the loop, the characteriser and the delay bench
+# read, so run it before the loop and again on the loop's pick.
+precharge: extract
+	$(TOOL) precharge tsz_mlfoot4_1
 
 # The sizing loop rewrites cells/sizes/tsz_mlfoot4_1.toml, its picks and its report. Each
 # candidate is drawn, extracted and scored in build/loop, five corners side by side.

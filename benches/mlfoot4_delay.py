@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Bench mlfoot4_delay at the corner signoff names, against the sizing loop's pick for that corner."""
+"""Bench mlfoot4_delay at the corner signoff names, against the sizing loop's pick for that corner,
+with the CLK low phase of the cell's precharge record."""
 
 import argparse
 import math
@@ -7,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 DECK = Path(__file__).resolve().parent / "mlfoot4_delay.sp"
@@ -59,6 +61,23 @@ def read_picks(path):
     if not picks:
         raise BenchError(f"picks {path} holds no pick")
     return picks
+
+
+def read_precharge(path):
+    """low_ps of the precharge record, the CLK low phase in ps, which must be a positive integer."""
+    try:
+        record = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"precharge record {path} is not TOML: {error}") from None
+    stimulus = record.get("stimulus")
+    if not isinstance(stimulus, dict):
+        raise BenchError(f"precharge record {path} has no [stimulus] table")
+    if "low_ps" not in stimulus:
+        raise BenchError(f"precharge record {path} has no low_ps in [stimulus]")
+    low_ps = stimulus["low_ps"]
+    if isinstance(low_ps, bool) or not isinstance(low_ps, int) or low_ps <= 0:
+        raise BenchError(f"precharge record {path}: low_ps = {low_ps!r} is not a positive whole number of ps")
+    return low_ps
 
 
 def deck_body(path):
@@ -117,7 +136,7 @@ def read_figures(text, measures, returncode):
     return figures
 
 
-def run(picks_path):
+def run(picks_path, precharge_path):
     corner = signoff_setting("SIGNOFF_CORNER")
     if not re.fullmatch(r"[A-Za-z]\w*", corner):
         raise BenchError(f"corner '{corner}' cannot name a pick")
@@ -128,12 +147,13 @@ def run(picks_path):
     pick = f"pick_{corner.lower()}_ps"
     if pick not in read_picks(picks_path):
         raise BenchError(f"picks {picks_path} has no {pick}, so corner {corner} has nothing to agree with")
+    low_ps = read_precharge(existing_file(precharge_path, "precharge record"))
     body, measures = deck_body(existing_file(DECK, "deck"))
 
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     lines = [f"mlfoot4_delay at {corner}", f".include {header}", f".include {netlist}", f".include {picks_path}",
-             f".param pick_ps = {{{pick}}}", *body, ".end"]
+             f".param pick_ps = {{{pick}}}", f".param low_ps = {low_ps}", *body, ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -150,9 +170,10 @@ def run(picks_path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--picks", required=True, help="the loop's include of picked delays")
+    parser.add_argument("--precharge", required=True, help="the precharge record, whose [stimulus] low_ps sets CLK low")
     arguments = parser.parse_args()
     try:
-        figures = run(arguments.picks)
+        figures = run(arguments.picks, arguments.precharge)
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

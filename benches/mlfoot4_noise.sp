@@ -1,4 +1,4 @@
-mlfoot4_noise: tsz_mlfoot4_1 noise margins, common (every A and B) and single-side (every A)
+mlfoot4_noise: tsz_mlfoot4_1 noise margins, common (every A and B) and single-side (every A, every B)
 
 * supply
 vsupply vdd 0 {vdd}
@@ -9,10 +9,11 @@ vsupply vdd 0 {vdd}
 * falls only after CLK is low again. The search sets units, the amplitude in 1/640 of VDD
 * (0.0125 VDD over 8), so that every probe is a whole number or a binary fraction of one
 * and reaches alterparam exactly.
-* bside is 1 for the common case and 0 for the single-side case.
-.param units=0 bside=1
+* aside and bside switch the pulse on the A and B inputs: both for the common case, A alone for
+* the single-side case and B alone for its B-side twin.
+.param units=0 aside=1 bside=1
 vclk clk 0 pwl(0 0 200p 0 250p {vdd} 5200p {vdd} 5250p 0)
-va pulse_a 0 pwl(0 0 200p 0 250p {units*vdd/640} 5300p {units*vdd/640} 5350p 0)
+va pulse_a 0 pwl(0 0 200p 0 250p {aside*units*vdd/640} 5300p {aside*units*vdd/640} 5350p 0)
 vb pulse_b 0 pwl(0 0 200p 0 250p {bside*units*vdd/640} 5300p {bside*units*vdd/640} 5350p 0)
 
 * cell and load
@@ -30,13 +31,13 @@ let high = 0
 let step = 1
 let halvings = 0
 
-while side lt 2
+while side lt 3
 
   * next probe
   * side -1 is the single probe at zero amplitude, which must pass because otherwise there is
-  * no margin to search for. Sides 0 (common) and 1 (single) step up by 8 units (0.0125 VDD)
-  * until a step fails, 80 passing steps giving 100%, then bisect five times between the last
-  * pass and that failure. A pass moves low up and a failure moves high down in both phases.
+  * no margin to search for. Sides 0 (common), 1 (single, A) and 2 (single, B) step up by 8 units
+  * (0.0125 VDD) until a step fails, 80 passing steps giving 100%, then bisect five times between
+  * the last pass and that failure. A pass moves low up and a failure moves high down in both phases.
   * With ordinary complement inverters the common case fails only in a window about 0.03 V wide
   * around their trip point, which a 0.05 VDD step jumped over, so the step is a quarter of that.
   let bisecting = high gt 0
@@ -49,8 +50,10 @@ while side lt 2
       let probe = 8*step
     end
   end
-  let both = side lt 1
-  alterparam bside = $&both
+  let on_a = side lt 2
+  let on_b = side ne 1
+  alterparam aside = $&on_a
+  alterparam bside = $&on_b
   alterparam units = $&probe
   reset
 
@@ -99,8 +102,12 @@ while side lt 2
       let margin = floor(1000*low/640 + 1e-6)/10
       if side eq 0
         echo "common_margin_pct = $&margin"
-      else
+      end
+      if side eq 1
         echo "single_margin_pct = $&margin"
+      end
+      if side eq 2
+        echo "single_b_margin_pct = $&margin"
       end
       let side = side + 1
       let low = 0

@@ -14,7 +14,9 @@
 #include "geom/writers.hpp"
 #include "sim/corner.hpp"
 #include "sim/ngspice.hpp"
+#include "sim/standing.hpp"
 #include "sizing/loop.hpp"
+#include "sizing/precharge.hpp"
 #include "tech/tech.hpp"
 
 namespace fs = std::filesystem;
@@ -29,7 +31,9 @@ void usage() {
                  "                            [--template FILE] [--sizes DIR] [--steps FILE] [--previous LIB]\n"
                  "                            [--out DIR] CELL...\n"
                  "       tarsize verilog --lib FILE [--out DIR]\n"
-                 "       tarsize loop [--rescore [--delays-only]] [--count N] [--run DIR] [--sizes DIR] [--pdk-root DIR] [--kit NAME] CELL\n";
+                 "       tarsize loop [--rescore [--delays-only]] [--count N] [--run DIR] [--sizes DIR] [--precharge FILE]\n"
+                 "                    [--pdk-root DIR] [--kit NAME] CELL\n"
+                 "       tarsize precharge [--netlist FILE] [--run DIR] [--sizes DIR] [--pdk-root DIR] [--kit NAME] CELL\n";
 }
 
 std::string read_text(const fs::path &path) {
@@ -111,6 +115,8 @@ int characterise(int argc, char **argv) {
         cells::CellViews views = found->second(kit, row, sizes / (name + ".toml"));
         charlib::CellSpec spec{name, views.circuit.ports, views.circuit.output, views.circuit.function,
                                geom::to_um(views.width) * geom::to_um(row.height), netlists / (name + ".spice")};
+        fs::path precharge = sizes / (name + ".precharge.toml");
+        if (fs::exists(precharge)) spec.low_phase = sim::read_low_phase(precharge);
         charlib::CellReport cell_report;
         auto record = recorded.find(name);
         const charlib::Cell *earlier = nullptr;
@@ -185,6 +191,7 @@ int loop(int argc, char **argv) {
         else if (arg == "--count") options.count = std::stoi(value());
         else if (arg == "--run") options.run_folder = value();
         else if (arg == "--sizes") options.sizes_dir = value();
+        else if (arg == "--precharge") options.precharge = value();
         else if (arg == "--pdk-root") options.pdk_root = value();
         else if (arg == "--kit") options.kit = value();
         else if (!arg.empty() && arg[0] == '-') throw std::runtime_error("unknown option " + arg);
@@ -202,13 +209,41 @@ int loop(int argc, char **argv) {
     return sizing_loop.misses().empty() ? 0 : 1;
 }
 
+// The CLK low phase of the evaluate stimulus, and the sweep of every matching pattern
+int precharge(int argc, char **argv) {
+    sizing::PrechargeOptions options;
+    std::vector<std::string> names;
+    for (int i = 2; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) throw std::runtime_error(arg + " needs a value");
+            return argv[++i];
+        };
+        if (arg == "--netlist") options.netlist = value();
+        else if (arg == "--run") options.run_folder = value();
+        else if (arg == "--sizes") options.sizes_dir = value();
+        else if (arg == "--pdk-root") options.pdk_root = value();
+        else if (arg == "--kit") options.kit = value();
+        else if (!arg.empty() && arg[0] == '-') throw std::runtime_error("unknown option " + arg);
+        else names.push_back(arg);
+    }
+    if (names.size() != 1) {
+        usage();
+        return 2;
+    }
+    options.cell = names.front();
+    for (const std::string &line : sizing::precharge_study(options)) std::cout << line << "\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
     std::string command = argc > 1 ? argv[1] : "";
-    if (command == "characterise" || command == "verilog" || command == "loop") {
+    if (command == "characterise" || command == "verilog" || command == "loop" || command == "precharge") {
         try {
             if (command == "loop") return loop(argc, argv);
+            if (command == "precharge") return precharge(argc, argv);
             return command == "characterise" ? characterise(argc, argv) : verilog(argc, argv);
         } catch (const std::exception &error) {
             std::cerr << "tarsize: " << error.what() << "\n";

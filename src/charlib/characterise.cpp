@@ -14,6 +14,7 @@
 #include <toml.hpp>
 
 #include "sim/netlist.hpp"
+#include "sim/standing.hpp"
 
 namespace tarsize::charlib {
 
@@ -681,7 +682,8 @@ class Footed {
 
     Cell run();
 
-    // The transient step, then the slowest single-mismatch state of each CLK edge at one point.
+    // The transient step, then the slowest single-mismatch state of each CLK edge at one point,
+    // with the data standing since the start of the low phase as in the loop's evaluate stimulus.
     std::pair<CompareState, CompareState> sweep(double step = 0) {
         CompareState first{1, 0};
         if (step > 0) {
@@ -692,27 +694,26 @@ class Footed {
                         [&](std::size_t i, std::size_t j) { return clock_pair(first, i, j, spec_.name + " step study", false); });
         }
         mark("step study");
-        std::vector<CompareState> singles;
-        for (int i = 0; i < bits_; ++i) {
-            singles.push_back({1u << i, 0});
-            singles.push_back({0, 1u << i});
-        }
+        if (!(spec_.low_phase > 0)) throw std::runtime_error(spec_.name + ": no CLK low phase for the state sweep (precharge record)");
+        std::vector<sim::MismatchState> states = sim::mismatch_states(bits_);
         std::vector<double> evaluate, precharge;
-        for (const CompareState &s : singles) {
-            PairMeasure m = clock_pair(s, 1, 1, point_text(s, axes_.slews[1], axes_.loads[1]), false);
+        for (const sim::MismatchState &s : states) {
+            CompareState c{s.a(bits_), s.b(bits_)};
+            PairMeasure m = standing_pair(s, 1, 1, point_text(c, axes_.slews[1], axes_.loads[1]));
             evaluate.push_back(m.up.delay);
             precharge.push_back(m.down.delay);
             char line[128];
-            std::snprintf(line, sizeof line, "%s: evaluate %.1f ps, precharge %.1f ps", s.text(bits_).c_str(),
+            std::snprintf(line, sizeof line, "%s: evaluate %.1f ps, precharge %.1f ps", c.text(bits_).c_str(),
                           m.up.delay / ps, m.down.delay / ps);
             report_.notes.push_back(line);
         }
-        CompareState rise = singles[slowest(evaluate, spec_.name + " evaluate")];
-        CompareState fall = singles[slowest(precharge, spec_.name + " precharge")];
-        report_.notes.push_back("slowest evaluate state " + rise.text(bits_) + ", slowest precharge state " +
-                                fall.text(bits_));
+        const sim::MismatchState &rise = states[slowest(evaluate, spec_.name + " evaluate")];
+        const sim::MismatchState &fall = states[slowest(precharge, spec_.name + " precharge")];
+        CompareState rise_state{rise.a(bits_), rise.b(bits_)}, fall_state{fall.a(bits_), fall.b(bits_)};
+        report_.notes.push_back("slowest evaluate state " + rise_state.text(bits_) + ", slowest precharge state " +
+                                fall_state.text(bits_));
         mark("state sweep");
-        return {rise, fall};
+        return {rise_state, fall_state};
     }
 
   private:
@@ -764,6 +765,7 @@ class Footed {
         return edge_pair(bench_, "CLK", spec_.output, true, true, axes_.slews[i], axes_.loads[j], up, down, estimate_,
                          what);
     }
+    PairMeasure standing_pair(const sim::MismatchState &s, std::size_t i, std::size_t j, const std::string &what);
     std::string point_text(const CompareState &s, double slew, double load) const {
         char text[96];
         std::snprintf(text, sizeof text, " (%s, %.4g ns, %.4g pF)", s.text(bits_).c_str(), slew, load);
@@ -811,6 +813,55 @@ class Footed {
     std::map<std::string, double> leaks_;
     std::map<std::string, double> settled_;
 };
+
+// A matching compare, the low phase with the mismatching input rising at its start, then the
+// evaluate and the precharge after it, at one table point. Delays and transitions only.
+PairMeasure Footed::standing_pair(const sim::MismatchState &s, std::size_t i, std::size_t j, const std::string &what) {
+    sim::StandingData stimulus{spec_.low_phase};
+    double ramp = axes_.slews[i] * ns * full_ramp;
+    if (!(stimulus.low > 2 * ramp)) throw std::runtime_error(what + ": the CLK low phase is shorter than its ramps");
+    bench_.load(axes_.loads[j] * pf);
+    unsigned a_final = s.a(bits_), b_final = s.b(bits_);
+    for (int k = 0; k < bits_; ++k) {
+        bench_.level(a(k), k != s.bit && (a_final >> k & 1));
+        bench_.level(b(k), k != s.bit && (b_final >> k & 1));
+    }
+    bench_.drive(s.a_side ? a(s.bit) : b(s.bit), stimulus.data(v_, ramp));
+
+    for (int attempt = 0; attempt < settle_tries; ++attempt) {
+        std::vector<std::pair<double, double>> clk = stimulus.clk(v_, ramp);
+        double window = ramp + std::max(5 * estimate_ + 0.1 * ns, min_settle);
+        double t1 = clk.back().first - ramp, t2 = t1 + window, stop = t2 + window;
+        clk.push_back({t2, v_});
+        clk.push_back({t2 + ramp, 0});
+        bench_.drive("CLK", clk);
+        stop = bench_.run(stop);
+
+        Waveform in = bench_.v("CLK"), out = bench_.v(spec_.output);
+        auto settled = [&](double t, bool high) {
+            double value = sim::value_at(out, t, what + ": settling of " + spec_.output);
+            return std::fabs(value - (high ? v_ : 0)) < settled_share * v_;
+        };
+        if (!settled(t2, true) || !settled(stop, false)) {
+            estimate_ *= 3;
+            continue;
+        }
+        PairMeasure m{};
+        m.settled_estimate = estimate_;
+        auto edge = [&](double from, bool rises, EdgeMeasure &e) {
+            Edge dir = rises ? Edge::Rise : Edge::Fall;
+            double t_in = sim::crossing(in, v_ / 2, dir, from, what + ": CLK at 50%");
+            e.delay = sim::crossing(out, v_ / 2, dir, from, what + ": " + spec_.output + " at 50%") - t_in;
+            e.transition = std::fabs(sim::crossing(out, 0.8 * v_, dir, from, what + ": " + spec_.output + " at 80%") -
+                                     sim::crossing(out, 0.2 * v_, dir, from, what + ": " + spec_.output + " at 20%"));
+        };
+        edge(t1, true, m.up);
+        edge(t2, false, m.down);
+        estimate_ = std::max({m.up.transition, m.down.transition, 10 * ps});
+        return m;
+    }
+    throw MeasureError(what + ": " + spec_.output + " did not settle within " + std::to_string(settle_tries) + " tries");
+}
 
 // The delay a change to a mismatch settles to: the same change made 2 ns before CLK rises. A DC
 // start would charge the foot node further than any real precharge does, and the slower delay

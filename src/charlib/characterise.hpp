@@ -23,6 +23,7 @@ struct CellSpec {
     std::string function;  // Verilog syntax, as in the circuit description
     double area = 0;       // um2, the drawn boundary
     fs::path netlist;      // the extracted netlist that signoff simulates
+    double low_phase = 0;  // s, CLK low phase of the single-rail state sweep (sim/standing.hpp)
 };
 
 // Table axes in ns and pF. The delay axes are the kit's; the load axis reaches 0.3 pF times the

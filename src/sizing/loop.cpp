@@ -18,6 +18,7 @@
 #include "geom/writers.hpp"
 #include "sim/netlist.hpp"
 #include "sim/ngspice.hpp"
+#include "sim/standing.hpp"
 #include "tech/tech.hpp"
 
 namespace tarsize::sizing {
@@ -143,6 +144,7 @@ nlohmann::json figures_json(const CornerFigures &f) {
             {"energy_clk_fj", f.energy_clk_fj},
             {"common_margin_pct", f.common_margin_pct},
             {"single_margin_pct", f.single_margin_pct},
+            {"single_b_margin_pct", f.single_b_margin_pct},
             {"noise_probes", f.noise_probes},
             {"recovery_ps", f.recovery_ps},
             {"quiet_peak_pct", f.quiet_peak_pct},
@@ -164,6 +166,7 @@ CornerFigures figures_from(const nlohmann::json &j) {
     f.energy_clk_fj = j.at("energy_clk_fj").get<double>();
     f.common_margin_pct = j.at("common_margin_pct").get<double>();
     f.single_margin_pct = j.at("single_margin_pct").get<double>();
+    f.single_b_margin_pct = j.at("single_b_margin_pct").get<double>();
     f.noise_probes = j.at("noise_probes").get<int>();
     f.recovery_ps = j.at("recovery_ps").get<double>();
     f.quiet_peak_pct = j.at("quiet_peak_pct").get<double>();
@@ -177,13 +180,14 @@ CornerFigures figures_from(const nlohmann::json &j) {
 }  // namespace
 
 CornerFigures score_corner(const sim::Corner &corner, const fs::path &folder, const fs::path &pdk_root,
-                           const std::string &cell, int bits, const Netlists &netlists, Scope scope,
+                           const std::string &cell, int bits, const Netlists &netlists, Scope scope, double low,
                            const std::string &kit) {
     CornerFigures f;
     f.corner = corner.name;
     f.delays_only = scope == Scope::DelaysOnly;
     sim::Session session(folder, pdk_root, kit);
     Scorer scorer(session, corner, pdk_root, cell, bits, kit);
+    scorer.set_low_phase(low);
     const fs::path &netlist = scored_netlist(netlists);
     auto attempt = [&](const std::string &what, const std::function<void()> &step) {
         try {
@@ -212,13 +216,18 @@ CornerFigures score_corner(const sim::Corner &corner, const fs::path &folder, co
         f.energy_clk_fj = e.from_clk / fj;
     });
     attempt("common noise", [&] {
-        NoiseSearch n = scorer.noise(netlist, true);
+        NoiseSearch n = scorer.noise(netlist, NoiseSide::Common);
         f.common_margin_pct = n.margin_pct;
         f.noise_probes += n.probes;
     });
     attempt("single noise", [&] {
-        NoiseSearch n = scorer.noise(netlist, false);
+        NoiseSearch n = scorer.noise(netlist, NoiseSide::SingleA);
         f.single_margin_pct = n.margin_pct;
+        f.noise_probes += n.probes;
+    });
+    attempt("single B noise", [&] {
+        NoiseSearch n = scorer.noise(netlist, NoiseSide::SingleB);
+        f.single_b_margin_pct = n.margin_pct;
         f.noise_probes += n.probes;
     });
     attempt("recovery", [&] { f.recovery_ps = scorer.recovery(netlist) / ps; });
@@ -232,11 +241,63 @@ CornerFigures score_corner(const sim::Corner &corner, const fs::path &folder, co
                 Evaluate e = scorer.evaluate(copy);
                 if (!e.failure.empty()) throw Infeasible(e.failure);
                 (factor < 1 ? f.keeper_minus_ps : f.keeper_plus_ps) = e.delay / ps;
-                if (factor < 1) f.keeper_minus_single_pct = scorer.noise(copy, false).margin_pct;
+                if (factor < 1)
+                    f.keeper_minus_single_pct = std::min(scorer.noise(copy, NoiseSide::SingleA).margin_pct,
+                                                         scorer.noise(copy, NoiseSide::SingleB).margin_pct);
             });
         }
     }
     return f;
+}
+
+std::vector<CornerRun> run_corners(const std::vector<sim::Corner> &corners, const fs::path &folder, const CornerJob &job) {
+    std::vector<pid_t> children;
+    for (const sim::Corner &corner : corners) {
+        fs::path corner_folder = folder / corner.name;
+        fs::create_directories(corner_folder);
+        fs::remove(corner_folder / "result.json");
+        fs::remove(corner_folder / "error.txt");
+        std::cout.flush();
+        pid_t pid = fork();
+        if (pid < 0) throw std::runtime_error("fork failed");
+        if (pid == 0) {
+            int code = 0;
+            try {
+                write_text(corner_folder / "result.json", job(corner, corner_folder).dump(1));
+            } catch (const std::exception &error) {
+                std::ofstream(corner_folder / "error.txt") << error.what() << "\n";
+                code = 1;
+            }
+            std::fflush(nullptr);
+            _exit(code);
+        }
+        children.push_back(pid);
+    }
+    std::vector<CornerRun> runs(corners.size());
+    for (std::size_t i = 0; i < children.size(); ++i) {
+        int status = 0;
+        struct rusage usage {};
+        wait4(children[i], &status, 0, &usage);
+        runs[i].cpu_seconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+                              usage.ru_stime.tv_usec * 1e-6;
+        fs::path corner_folder = folder / corners[i].name;
+        try {
+            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+                throw std::runtime_error(fs::exists(corner_folder / "error.txt") ? text_of(corner_folder / "error.txt")
+                                                                                 : "the process died");
+            runs[i].result = nlohmann::json::parse(text_of(corner_folder / "result.json"));
+        } catch (const std::exception &error) {
+            runs[i].error = error.what();
+        }
+    }
+    return runs;
+}
+
+std::vector<sim::Corner> loop_corners(const fs::path &limits, const fs::path &project) {
+    std::vector<sim::Corner> corners = sim::read_corners(limits);
+    for (const sim::Corner &c : sim::read_defined_corners(project)) corners.push_back(c);
+    sim::find_corner(corners, "tt");
+    return corners;
 }
 
 void judge(Candidate &c) {
@@ -257,7 +318,7 @@ std::vector<std::string> CornerFigures::misses() const {
     below(miss_low_pct, evaluates_pct, "MISS at the end of evaluate");
     if (delays_only) return out;
     below(common_margin_pct, noise_floor_pct, "common margin");
-    below(single_margin_pct, noise_floor_pct, "single margin");
+    below(single_side_margin(), noise_floor_pct, std::string("single margin (") + weaker_side() + " side)");
     if (recovery_ps > recovery_limit_ps)
         out.push_back("recovery " + fixed(recovery_ps, 0) + " ps at " + corner + ", over " + fixed(recovery_limit_ps, 0) + " ps");
     if (quiet_peak_pct >= quiet_limit_pct)
@@ -283,9 +344,9 @@ Loop::Loop(LoopOptions options) : options_(std::move(options)) {
     kit_.emplace(tech::Kit::load(options_.pdk_root, options_.kit));
     row_.emplace(tech::Template::load(options_.template_file));
     // every corner that signoff runs the rows at, so that each has its pick
-    corners_ = sim::read_corners(options_.limits);
-    for (const sim::Corner &c : sim::read_defined_corners(options_.project)) corners_.push_back(c);
-    sim::find_corner(corners_, "tt");
+    corners_ = loop_corners(options_.limits, options_.project);
+    if (options_.precharge.empty()) options_.precharge = options_.sizes_dir / (options_.cell + ".precharge.toml");
+    low_ = sim::read_low_phase(options_.precharge);
 }
 
 Candidate Loop::score(const Sizes &sizes, const std::string &change, Scope scope) {
@@ -352,50 +413,21 @@ Candidate Loop::score(const Sizes &sizes, const std::string &change, Scope scope
     c.netlist_source = netlist == netlists.extracted ? "extracted" : "schematic";
     c.sha256 = sim::sha256_of(netlist);
 
-    // one process and one ngspice session per corner, side by side
-    std::vector<pid_t> children;
-    for (const sim::Corner &corner : corners_) {
-        fs::path corner_folder = folder / corner.name;
-        fs::create_directories(corner_folder);
-        std::cout.flush();
-        pid_t pid = fork();
-        if (pid < 0) throw std::runtime_error("fork failed");
-        if (pid == 0) {
-            int code = 0;
-            try {
-                CornerFigures f = score_corner(corner, corner_folder, options_.pdk_root, options_.cell, bits_, netlists,
-                                               scope, options_.kit);
-                write_text(corner_folder / "figures.json", figures_json(f).dump(1));
-            } catch (const std::exception &error) {
-                std::ofstream(corner_folder / "error.txt") << error.what() << "\n";
-                code = 1;
-            }
-            std::fflush(nullptr);
-            _exit(code);
-        }
-        children.push_back(pid);
-    }
-    for (std::size_t i = 0; i < children.size(); ++i) {
-        int status = 0;
-        struct rusage usage {};
-        wait4(children[i], &status, 0, &usage);
-        double cpu = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-                     usage.ru_stime.tv_usec * 1e-6;
-        cpu_seconds_ += cpu;
-        fs::path corner_folder = folder / corners_[i].name;
+    std::vector<CornerRun> runs = run_corners(corners_, folder, [&](const sim::Corner &corner, const fs::path &at) {
+        return figures_json(score_corner(corner, at, options_.pdk_root, options_.cell, bits_, netlists, scope, low_,
+                                         options_.kit));
+    });
+    for (std::size_t i = 0; i < runs.size(); ++i) {
         CornerFigures f;
         f.corner = corners_[i].name;
         try {
-            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-                std::string why = fs::exists(corner_folder / "error.txt") ? text_of(corner_folder / "error.txt")
-                                                                          : "the scoring process died";
-                throw std::runtime_error(why);
-            }
-            f = figures_from(nlohmann::json::parse(text_of(corner_folder / "figures.json")));
+            if (!runs[i].error.empty()) throw std::runtime_error(runs[i].error);
+            f = figures_from(runs[i].result);
         } catch (const std::exception &error) {
             f.reasons.push_back("scoring at " + corners_[i].name + " failed: " + error.what());
         }
-        f.cpu_seconds = cpu;
+        f.cpu_seconds = runs[i].cpu_seconds;
+        cpu_seconds_ += runs[i].cpu_seconds;
         c.corners.push_back(f);
     }
 
@@ -413,9 +445,10 @@ std::string Loop::report_line(const Candidate &c) const {
     if (!c.drawn || c.corners.empty()) return out.str() + " not scored: " + c.reason;
     for (const CornerFigures &f : c.corners) {
         char text[200];
-        std::snprintf(text, sizeof text, " | %s %.1f ps %.1f+%.1f fJ cm %.1f sm %.1f rec %.0f ps quiet %.1f%% miss %.0f%%",
+        std::snprintf(text, sizeof text,
+                      " | %s %.1f ps %.1f+%.1f fJ cm %.1f sm %.1f/%.1f rec %.0f ps quiet %.1f%% miss %.0f%%",
                       f.corner.c_str(), f.delay_ps, f.energy_vdd_fj, f.energy_clk_fj, f.common_margin_pct,
-                      f.single_margin_pct, f.recovery_ps, f.quiet_peak_pct, f.miss_low_pct);
+                      f.single_margin_pct, f.single_b_margin_pct, f.recovery_ps, f.quiet_peak_pct, f.miss_low_pct);
         out << text;
     }
     if (c.feasible()) out << " | objective " << fixed(c.objective(), 0) << " ps*fJ";
@@ -495,7 +528,7 @@ void Loop::run() {
     if (!pick.feasible()) misses_.push_back(options_.cell + ": the pick is infeasible on its second scoring: " + pick.reason);
     for (const CornerFigures &f : pick.corners)
         if (f.keeper_minus_single_pct < noise_floor_pct)
-            notes_.push_back("single margin " + fixed(f.keeper_minus_single_pct, 1) + "% at " + f.corner +
+            notes_.push_back("smaller single margin " + fixed(f.keeper_minus_single_pct, 1) + "% at " + f.corner +
                              " with the keeper 2% narrower, under " + fixed(noise_floor_pct, 0) + "%");
     write_outputs(pick, "loop", stop);
     write_report(stop);
@@ -520,7 +553,8 @@ void Loop::write_outputs(const Candidate &pick, const std::string &scored_by, co
         if (!f.delays_only)
             out << "energy_vdd_fj = " << fixed(f.energy_vdd_fj, 2) << "\nenergy_clk_fj = " << fixed(f.energy_clk_fj, 2)
             << "\ncommon_margin_pct = " << fixed(f.common_margin_pct, 1)
-            << "\nsingle_margin_pct = " << fixed(f.single_margin_pct, 1) << "\nrecovery_ps = " << fixed(f.recovery_ps, 1)
+            << "\nsingle_margin_pct = " << fixed(f.single_margin_pct, 1)
+            << "\nsingle_b_margin_pct = " << fixed(f.single_b_margin_pct, 1) << "\nrecovery_ps = " << fixed(f.recovery_ps, 1)
             << "\nquiet_peak_pct = " << fixed(f.quiet_peak_pct, 2)
             << "\nkeeper_minus2_single_margin_pct = " << fixed(f.keeper_minus_single_pct, 1)
             << "\nkeeper_minus2_delay_ps = " << fixed(f.keeper_minus_ps, 1)
@@ -552,6 +586,12 @@ void Loop::write_report(const std::string &stop) {
     std::ostringstream out;
     out << "Generated by tarsize loop for " << options_.cell << "; do not edit.\n";
     out << "candidates " << candidates_.size() << ", cpu " << fixed(cpu_seconds_, 0) << " s, stop: " << stop << "\n";
+    std::map<std::string, double> by_corner;
+    for (const Candidate &c : candidates_)
+        for (const CornerFigures &f : c.corners) by_corner[f.corner] += f.cpu_seconds;
+    out << "cpu by corner:";
+    for (const sim::Corner &corner : corners_) out << " " << corner.name << " " << fixed(by_corner[corner.name], 0) << " s";
+    out << "\n";
     for (const Candidate &c : candidates_) out << c.change << "\n  " << report_line(c) << "\n";
     for (const std::string &n : notes_) out << "note: " << n << "\n";
     for (const std::string &m : misses_) out << "miss: " << m << "\n";

@@ -1,10 +1,14 @@
 #pragma once
 
+#include <algorithm>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <optional>
 #include <string>
 #include <vector>
+
+#include <nlohmann/json.hpp>
 
 #include "circuit/circuit.hpp"
 #include "sim/corner.hpp"
@@ -27,14 +31,18 @@ struct CornerFigures {
     std::string worst_state;
     double schematic_delay_ps = 0;
     double energy_vdd_fj = 0, energy_clk_fj = 0;
-    double common_margin_pct = 0, single_margin_pct = 0;
+    double common_margin_pct = 0, single_margin_pct = 0, single_b_margin_pct = 0;
     int noise_probes = 0;
     double recovery_ps = 0;
     double quiet_peak_pct = 0;  // MISS in a match after a 0.5 ns CLK low that follows a mismatch
-    double keeper_minus_single_pct = 0;  // single margin with the keeper 2% narrower, picked sizes only
+    double keeper_minus_single_pct = 0;  // smaller single margin with the keeper 2% narrower, picked sizes only
     double keeper_minus_ps = 0, keeper_plus_ps = 0;  // keeper width -2% and +2%, picked sizes only
     double cpu_seconds = 0;
     bool delays_only = false;  // only the evaluate and schematic delays were scored
+
+    // the smaller of the A-side and B-side margins, and its side
+    double single_side_margin() const { return std::min(single_margin_pct, single_b_margin_pct); }
+    const char *weaker_side() const { return single_b_margin_pct < single_margin_pct ? "B" : "A"; }
 
     // requirements of every loop corner; empty when all hold
     std::vector<std::string> misses() const;
@@ -73,8 +81,21 @@ struct Candidate {
 enum class Scope { All, KeeperStudy, DelaysOnly };
 
 CornerFigures score_corner(const sim::Corner &corner, const fs::path &folder, const fs::path &pdk_root,
-                           const std::string &cell, int bits, const Netlists &netlists, Scope scope,
+                           const std::string &cell, int bits, const Netlists &netlists, Scope scope, double low,
                            const std::string &kit = "ihp-sg13g2");
+
+// One job per corner, each in a child process of its own with its own ngspice session, side by
+// side. A job's result comes back as JSON, or the reason it failed, with the child's CPU time.
+struct CornerRun {
+    nlohmann::json result;
+    std::string error;
+    double cpu_seconds = 0;
+};
+using CornerJob = std::function<nlohmann::json(const sim::Corner &corner, const fs::path &folder)>;
+std::vector<CornerRun> run_corners(const std::vector<sim::Corner> &corners, const fs::path &folder, const CornerJob &job);
+
+// Every corner the loop judges: the specification's and those signoff/tarsize.toml adds.
+std::vector<sim::Corner> loop_corners(const fs::path &limits, const fs::path &project);
 
 // The first reason or unmet requirement over the corners becomes the candidate's reason.
 void judge(Candidate &candidate);
@@ -89,6 +110,7 @@ struct LoopOptions {
     std::string kit = "ihp-sg13g2";
     fs::path template_file = "tech/template.toml";
     fs::path sizes_dir = "cells/sizes";
+    fs::path precharge;  // the precharge record; empty for the one in sizes_dir
     fs::path run_folder = "build/loop";
     fs::path limits = "signoff/tarsize.limits.toml";
     fs::path project = "signoff/tarsize.toml";
@@ -120,6 +142,7 @@ class Loop {
     std::vector<sim::Corner> corners_;
     std::optional<tech::Kit> kit_;
     std::optional<tech::Template> row_;
+    double low_ = 0;  // CLK low phase of the evaluate stimulus
     std::vector<Candidate> candidates_;
     std::vector<std::string> misses_;
     std::vector<std::string> notes_;

@@ -108,55 +108,59 @@ std::vector<std::string> Scorer::cell(const std::string &name, const std::string
     return {line + " " + cell_, "c" + name + " " + miss + " 0 " + number(miss_load)};
 }
 
-Evaluate Scorer::evaluate(const fs::path &netlist) {
-    double v = corner_.vdd;
-    std::vector<std::string> deck = header("evaluate", netlist);
-    deck.push_back("vclk clk 0 " + pwl({{0, 0}, {1000 * ps, 0}, {1000 * ps + clk_ramp, v}, {2000 * ps, v},
-                                        {2000 * ps + clk_ramp, 0}}));
-    deck.push_back("vdata data 0 " + pwl({{0, 0}, {200 * ps, 0}, {250 * ps, v}}));
+Evaluate Scorer::evaluate(const fs::path &netlist) { return evaluate(netlist, sim::mismatch_states(bits_)); }
 
-    // a1b0 evaluates through A and B_N, a0b1 through A_N and B
-    std::vector<std::string> states;
-    for (const char *side : {"a1b0", "a0b1"})
-        for (int i = 0; i < bits_; ++i) {
-            std::string state = "bit" + std::to_string(i) + "_" + side;
-            bool a_side = side[1] == '1';
-            auto a = [&](int j) -> std::string { return a_side && j == i ? "data" : "0"; };
-            auto b = [&](int j) -> std::string { return !a_side && j == i ? "data" : "0"; };
-            for (const std::string &line : cell(state, "miss_" + state, a, b)) deck.push_back(line);
-            states.push_back(state);
-        }
+Evaluate Scorer::evaluate(const fs::path &netlist, const std::vector<sim::MismatchState> &states) {
+    double v = corner_.vdd;
+    if (!(standing_.low > clk_ramp)) throw std::runtime_error("evaluate: no CLK low phase for the standing data");
+    std::vector<std::string> deck = header("evaluate", netlist);
+    deck.push_back("vclk clk 0 " + pwl(standing_.clk(v)));
+    deck.push_back("vdata data 0 " + pwl(standing_.data(v)));
+    deck.push_back("vhigh high 0 " + number(v));
+
+    for (const sim::MismatchState &s : states) {
+        std::string name = s.name(bits_);
+        unsigned a_final = s.a(bits_), b_final = s.b(bits_);
+        auto level = [&](unsigned final, int j) -> std::string {
+            if (j == s.bit) return final >> j & 1 ? "data" : "0";
+            return final >> j & 1 ? "high" : "0";
+        };
+        auto a = [&](int j) { return level(a_final, j); };
+        auto b = [&](int j) { return level(b_final, j); };
+        for (const std::string &line : cell(name, "miss_" + name, a, b)) deck.push_back(line);
+    }
     deck.push_back(".end");
     session_.load("evaluate", deck);
-    session_.tran(5 * ps, 2000 * ps);
+    session_.tran(5 * ps, standing_.end());
 
     sim::Waveform clk = session_.vector("v(clk)");
-    double clk_rise = sim::crossing(clk, v / 2, sim::Edge::Rise, 0, "CLK rising");
-    std::vector<StateDelay> delays;
+    double clk_rise = sim::crossing(clk, v / 2, sim::Edge::Rise, standing_.second_rise(), "CLK rising");
+    double sample = standing_.end() - 5 * ps;
     Evaluate result;
     result.miss_low_pct = 1e9;
-    for (const std::string &state : states) {
-        sim::Waveform miss = session_.vector("v(miss_" + state + ")");
-        StateDelay d{state, std::nullopt};
+    for (const sim::MismatchState &s : states) {
+        std::string name = s.name(bits_);
+        sim::Waveform miss = session_.vector("v(miss_" + name + ")");
+        StateDelay d{name, std::nullopt};
         try {
-            d.delay = sim::crossing(miss, v / 2, sim::Edge::Rise, 0, "MISS rising") - clk_rise;
+            d.delay = sim::crossing(miss, v / 2, sim::Edge::Rise, standing_.second_rise(), "MISS rising") - clk_rise;
         } catch (const sim::MeasureError &) {
         }
-        delays.push_back(d);
-        result.miss_low_pct = std::min(result.miss_low_pct, 100 * sim::value_at(miss, 1995 * ps, "MISS at 1995 ps") / v);
+        result.states.push_back(d);
+        result.miss_low_pct = std::min(result.miss_low_pct, 100 * sim::value_at(miss, sample, "MISS at the end") / v);
     }
 
     // MISS below VDD/2 in a state leaves that state without a delay, which is no figure
     if (result.miss_low_pct < 90) {
         char text[160];
-        std::snprintf(text, sizeof text, "does not evaluate: MISS at %.1f%% of VDD as CLK starts to fall",
+        std::snprintf(text, sizeof text, "does not evaluate: MISS at %.1f%% of VDD after 1 ns of evaluate",
                       result.miss_low_pct);
         result.failure = text;
         return result;
     }
-    std::size_t worst = worst_state(delays);
-    result.delay = *delays[worst].delay;
-    result.worst = delays[worst].state;
+    std::size_t worst = worst_state(result.states);
+    result.delay = *result.states[worst].delay;
+    result.worst = result.states[worst].state;
     return result;
 }
 
@@ -180,9 +184,10 @@ Energy Scorer::energy(const fs::path &netlist) {
     return e;
 }
 
-NoiseSearch Scorer::noise(const fs::path &netlist, bool common) {
+NoiseSearch Scorer::noise(const fs::path &netlist, NoiseSide side) {
     double v = corner_.vdd;
-    std::vector<std::string> deck = header(common ? "common_noise" : "single_noise", netlist);
+    std::string name = side == NoiseSide::Common ? "common_noise" : side == NoiseSide::SingleA ? "single_noise" : "single_b_noise";
+    std::vector<std::string> deck = header(name, netlist);
     deck.push_back("vclk clk 0 " + pwl({{0, 0}, {200 * ps, 0}, {250 * ps, v}, {5200 * ps, v}, {5250 * ps, 0}}));
     deck.push_back("va pulse_a 0 0");
     deck.push_back("vb pulse_b 0 0");
@@ -190,7 +195,6 @@ NoiseSearch Scorer::noise(const fs::path &netlist, bool common) {
     auto b = [](int) -> std::string { return "pulse_b"; };
     for (const std::string &line : cell("dut", "miss", a, b)) deck.push_back(line);
     deck.push_back(".end");
-    std::string name = common ? "common_noise" : "single_noise";
     session_.load(name, deck);
 
     auto pulse = [&](double level) {
@@ -199,8 +203,8 @@ NoiseSearch Scorer::noise(const fs::path &netlist, bool common) {
     };
     auto passes = [&](double units) {
         double level = units * v / noise_units;
-        session_.command("alter @va[pwl] = " + pulse(level));
-        session_.command("alter @vb[pwl] = " + pulse(common ? level : 0));
+        session_.command("alter @va[pwl] = " + pulse(side == NoiseSide::SingleB ? 0 : level));
+        session_.command("alter @vb[pwl] = " + pulse(side == NoiseSide::SingleA ? 0 : level));
         session_.tran(50 * ps, 5400 * ps);
         sim::Waveform miss = session_.vector("v(miss)");
         if (miss.time.back() < 5399 * ps) throw Infeasible(name + ": the transient stopped early");

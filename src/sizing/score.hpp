@@ -9,23 +9,25 @@
 #include "circuit/circuit.hpp"
 #include "sim/corner.hpp"
 #include "sim/ngspice.hpp"
+#include "sim/standing.hpp"
 #include "sizing/figures.hpp"
 
 namespace tarsize::sizing {
 
 namespace fs = std::filesystem;
 
-// Stimulus shared with benches/mlfoot4_delay.sp: CLK 0 to VDD in 50 ps from 1 ns, the
-// mismatching input up at 0.2 ns, 10 fF on MISS, the run ending as CLK starts to fall.
 constexpr double clk_ramp = 50e-12;
 constexpr double miss_load = 10e-15;
 
 struct Evaluate {
-    double miss_low_pct = 0;   // lowest MISS as CLK starts to fall, % of VDD
+    double miss_low_pct = 0;   // lowest MISS after 1 ns of evaluate, % of VDD
     std::string failure;       // set when some state does not evaluate; then no delay
     double delay = 0;          // s, slowest state
     std::string worst;         // that state
+    std::vector<StateDelay> states;
 };
+
+enum class NoiseSide { Common, SingleA, SingleB };
 
 struct Energy {
     double from_vdd = 0;  // J over one precharge and evaluate
@@ -38,14 +40,19 @@ class Scorer {
     Scorer(sim::Session &session, const sim::Corner &corner, const fs::path &pdk_root, const std::string &cell,
            int bits, const std::string &kit = "ihp-sg13g2");
 
-    // worst single-mismatch state over every bit and both branch types
+    // CLK low phase of the evaluate stimulus, from the cell's precharge record
+    void set_low_phase(double low) { standing_.low = low; }
+
+    // Slowest single-mismatch state, with the data standing since the start of the low phase
+    // (benches/mlfoot4_delay.sp). Without a list, sim::mismatch_states.
     Evaluate evaluate(const fs::path &netlist);
+    Evaluate evaluate(const fs::path &netlist, const std::vector<sim::MismatchState> &states);
 
     // half the bits matching (A = 0011, B = 0000 for four bits), cycle from 2 ns to 4 ns
     Energy energy(const fs::path &netlist);
 
-    // common: the pulse on every A and B input; otherwise on every A input with B low
-    NoiseSearch noise(const fs::path &netlist, bool common);
+    // the pulse on every A and B input, on every A input with B low, or on every B input with A low
+    NoiseSearch noise(const fs::path &netlist, NoiseSide side);
 
     // CLK falling (50%) to PN at 0.95 VDD after an evaluate in which every bit mismatched
     double recovery(const fs::path &netlist);
@@ -65,6 +72,7 @@ class Scorer {
 
     sim::Session &session_;
     sim::Corner corner_;
+    sim::StandingData standing_;
     fs::path pdk_root_;
     std::string kit_;
     std::string cell_;

@@ -11,8 +11,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import mlfoot4_delay as delay_bench
 LIMITS = ROOT / "signoff" / "tarsize.limits.toml"
 CONFIG = ROOT / "signoff" / "tarsize.toml"
+PRECHARGE = ROOT / "cells" / "sizes" / "tsz_mlfoot4_1.precharge.toml"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
@@ -94,6 +97,17 @@ def deck_body(path):
     return body
 
 
+def read_precharge(path):
+    """low_ps of a precharge record, by the reader of benches/mlfoot4_delay.py."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"precharge record {path} does not exist")
+    try:
+        return delay_bench.read_precharge(path)
+    except delay_bench.BenchError as error:
+        raise BenchError(str(error)) from None
+
+
 def spiceinit():
     osdi = sorted((models_folder() / "osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -102,8 +116,11 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def write_run(deck, netlist, corner_name, folder, control=()):
-    """Writes run.sp, cells.spice and .spiceinit into folder, with the control lines run after the deck's analyses."""
+def write_run(deck, netlist, corner_name, folder, control=(), precharge=PRECHARGE, low_ps=None):
+    """Writes run.sp, cells.spice and .spiceinit into folder, with the control lines run after the deck's analyses.
+
+    A deck that uses low_ps gets it from the precharge record, or from low_ps where a test gives one.
+    """
     entry = corner(corner_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -122,6 +139,14 @@ def write_run(deck, netlist, corner_name, folder, control=()):
     # pick lets the deck's other measures stand.
     if any(re.search(r"\bpick_ps\b", line) for line in body):
         body = [".param pick_ps=1", *body]
+
+    # benches/mlfoot4_delay.py also defines the CLK low phase, from the committed precharge record
+    if any(re.search(r"\blow_ps\b", line) for line in body):
+        if low_ps is None:
+            low_ps = read_precharge(precharge)
+        elif isinstance(low_ps, bool) or not isinstance(low_ps, int) or low_ps <= 0:
+            raise BenchError(f"low_ps {low_ps!r} is not a positive whole number of ps")
+        body = [f".param low_ps={low_ps}", *body]
 
     # signoff repeats vdd after the body and adds unused parameters, because ngspice loses track of a
     # parameter defined twice unless another follows. We copy both lines to keep the same deck.
@@ -189,8 +214,8 @@ def verdict(problems, passed="PASS"):
     return 1 if problems else 0
 
 
-def run(deck, netlist, corner_name, folder, expected=(), control=()):
-    write_run(deck, netlist, corner_name, folder, control)
+def run(deck, netlist, corner_name, folder, expected=(), control=(), precharge=PRECHARGE, low_ps=None):
+    write_run(deck, netlist, corner_name, folder, control, precharge, low_ps)
     text, returncode = simulate(folder)
     return read_figures(text, expected, returncode)
 
@@ -203,6 +228,8 @@ def main():
     parser.add_argument("--folder", help="run folder")
     parser.add_argument("--expect", nargs="*", default=[], help="figures that must be printed")
     parser.add_argument("--log", help="read this ngspice log instead of running")
+    parser.add_argument("--precharge", type=Path, default=PRECHARGE, help="precharge record for a deck that uses low_ps")
+    parser.add_argument("--low-ps", type=int, help="CLK low phase in ps, in place of the record's")
     arguments = parser.parse_args()
 
     try:
@@ -214,7 +241,8 @@ def main():
         else:
             if not (arguments.deck and arguments.netlist and arguments.folder):
                 parser.error("a run needs a deck, --netlist and --folder")
-            figures = run(arguments.deck, arguments.netlist, arguments.corner, arguments.folder, arguments.expect)
+            figures = run(arguments.deck, arguments.netlist, arguments.corner, arguments.folder, arguments.expect,
+                          precharge=arguments.precharge, low_ps=arguments.low_ps)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

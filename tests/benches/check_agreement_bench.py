@@ -12,14 +12,15 @@ import bench_run
 
 ROOT = bench_run.ROOT
 SCRIPT = ROOT / "benches" / "mlfoot4_delay.py"
-STATES = [f"bit{bit}_{side}" for side in ("a1b0", "a0b1") for bit in range(4)]
-KEPT = ["delay_ps", "worst_bit", "worst_a", "miss_low_pct", "error_pct", *(f"{state}_ps" for state in STATES)]
+STATES = [f"bit{bit}_{side}_rest{rest}" for rest in (0, 1) for side in ("a1b0", "a0b1") for bit in range(4)]
+KEPT = ["delay_ps", "worst_bit", "worst_a", "worst_rest", "miss_low_pct", "error_pct",
+        *(f"{state}_ps" for state in STATES)]
 
 # ngspice prints six significant digits
 ROUNDING = 5e-6
 
 
-def run_script(netlist, picks, corner, folder):
+def run_script(netlist, picks, precharge, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     entry = bench_run.corner(corner)
     header = folder / "header.spice"
@@ -28,8 +29,8 @@ def run_script(netlist, picks, corner, folder):
                        SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_PROCESS=entry["process"], SIGNOFF_VDD=str(entry["vdd"]),
                        SIGNOFF_TEMP=str(entry["temp"]))
-    return subprocess.run([sys.executable, str(SCRIPT), "--picks", str(picks)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), "--picks", str(picks), "--precharge", str(precharge)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def check_pass(done, pick, side):
@@ -69,6 +70,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", required=True, type=Path, help="SIGNOFF_NETLIST of the run")
     parser.add_argument("--picks", required=True, type=Path, help="picks include for the script")
+    parser.add_argument("--precharge", type=Path, default=bench_run.PRECHARGE, help="precharge record for the script")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", required=True, type=Path, help="run folder; SIGNOFF_DIR is its run/")
     expectation = parser.add_mutually_exclusive_group(required=True)
@@ -79,7 +81,7 @@ def main():
     if arguments.pick is not None and not arguments.side:
         parser.error("--pick needs --side")
 
-    done = run_script(arguments.netlist, arguments.picks, arguments.corner, arguments.folder)
+    done = run_script(arguments.netlist, arguments.picks, arguments.precharge, arguments.corner, arguments.folder)
     if arguments.fails:
         problems = check_fail(done, arguments.fails)
     else:

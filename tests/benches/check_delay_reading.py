@@ -12,14 +12,13 @@ ROOT = bench_run.ROOT
 TOLERANCE_PS = 1.0
 
 
-def first_rising(times, values, level, after=float("-inf")):
-    """Time where values first cross level going up after the given time, by linear interpolation."""
+def rising_crossings(times, values, level):
+    """Times where values cross level going up, by linear interpolation."""
+    crossings = []
     for i in range(1, len(times)):
-        if times[i] <= after:
-            continue
         if values[i - 1] < level <= values[i]:
-            return times[i - 1] + (level - values[i - 1]) * (times[i] - times[i - 1]) / (values[i] - values[i - 1])
-    return None
+            crossings.append(times[i - 1] + (level - values[i - 1]) * (times[i] - times[i - 1]) / (values[i] - values[i - 1]))
+    return crossings
 
 
 def read_waveform(path, columns):
@@ -38,7 +37,7 @@ def main():
     parser.add_argument("--netlist", required=True, help="CDL of tsz_mlfoot4_1; TARSIZE_MLFOOT4_NETLIST takes precedence")
     parser.add_argument("--folder", required=True, type=Path, help="run folder")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--state", default="bit2_a0b1", help="the state to read, as named in the bench")
+    parser.add_argument("--state", default="bit2_a0b1_rest1", help="the state to read, as named in the bench")
     arguments = parser.parse_args()
     netlist = os.environ.get("TARSIZE_MLFOOT4_NETLIST") or arguments.netlist
     figure = f"{arguments.state}_ps"
@@ -55,17 +54,28 @@ def main():
         print(f"FAIL {error} (log in {arguments.folder})")
         return 1
 
+    # The bench measures from CLK's second rise, but its MISS target counts crossings from the start
+    # of the run. A MISS that rose in the matching compare would be taken instead, so we fail it apart.
     half = bench_run.corner(arguments.corner)["vdd"] / 2
-    clock_edge = first_rising(times, clock, half)
-    miss_edge = first_rising(times, miss, half, clock_edge if clock_edge is not None else float("-inf"))
-    if clock_edge is None or miss_edge is None:
-        print(f"FAIL no rising 50% crossing of {'CLK' if clock_edge is None else 'MISS'} in {waveform}")
+    clock_edges = rising_crossings(times, clock, half)
+    miss_edges = rising_crossings(times, miss, half)
+    if len(clock_edges) != 2:
+        print(f"FAIL CLK crosses 50% rising {len(clock_edges)} times in {waveform}, not twice")
         return 1
-    reading = (miss_edge - clock_edge) * 1e12
+    early = [edge for edge in miss_edges if edge < clock_edges[1]]
+    late = [edge for edge in miss_edges if edge >= clock_edges[1]]
+    if early:
+        print(f"FAIL MISS crosses 50% rising at {early[0] * 1e12:.1f} ps, before the mismatching compare")
+    if not late:
+        print(f"FAIL no rising 50% crossing of MISS after CLK's second rise in {waveform}")
+        return 1
+    reading = (late[0] - clock_edges[1]) * 1e12
     print(f"netlist {netlist} at {arguments.corner}, state {arguments.state}")
     print(f"bench {figure} = {figures[figure]:.3f}, read from the waveform = {reading:.3f} ps")
     if abs(figures[figure] - reading) > TOLERANCE_PS:
         print(f"FAIL they differ by more than {TOLERANCE_PS} ps")
+        return 1
+    if early:
         return 1
     print("PASS")
     return 0

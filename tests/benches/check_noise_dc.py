@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The single-side margin of benches/mlfoot4_noise.sp against a DC sweep of the same stimulus."""
+"""The single-side margins of benches/mlfoot4_noise.sp against DC sweeps of the same stimulus."""
 
 import argparse
 import os
@@ -11,17 +11,21 @@ import bench_run
 ROOT = bench_run.ROOT
 DC_DECK = ROOT / "tests" / "cases" / "mlfoot4" / "single_dc.sp"
 
-# The DC sweep holds every A level for ever, so the cell has all the time it needs to lose PN, and
+# The DC sweep holds every level for ever, so the cell has all the time it needs to lose PN, and
 # its margin can only be lower than or equal to that of a 5 ns pulse. The bench prints the last
 # amplitude that passed, found to 1/640 of VDD (0.16 points) and cut to one decimal, so it may lie up to
 # 0.26 points under the true transient margin. Hence the bench may sit 0.3 points under the DC
-# figure. Above it we allow 2 points. On the stand-in schematic the DC crossing fell between the
-# bench's last pass and first failure at tt, ss and fs_hot, so 5 ns of hold is as good as DC there,
-# and 2 points leaves room for a slower node while a factor of 2 or a pass test of the wrong sense
-# still fails. A shorter hold is not caught, because at tt a 1 ns hold moved the margin by only
-# 0.3 points.
+# figure. Above it we allow 2 points. On the stand-in schematic the DC crossing of the A side fell
+# between the bench's last pass and first failure at tt, ss and fs_hot, so 5 ns of hold is as good as
+# DC there, and 2 points leaves room for a slower node while a factor of 2 or a pass test of the
+# wrong sense still fails. A shorter hold is not caught, because at tt a 1 ns hold moved the margin
+# by only 0.3 points.
 BELOW = 0.3
 ABOVE = 2.0
+
+# bench figure, DC figure, MISS with no noise, swept inputs
+SIDES = [("single_margin_pct", "dc_single_pct", "miss_a_at_zero", "A"),
+         ("single_b_margin_pct", "dc_single_b_pct", "miss_b_at_zero", "B")]
 
 
 def main():
@@ -34,25 +38,24 @@ def main():
 
     try:
         bench = bench_run.run(ROOT / "benches" / "mlfoot4_noise.sp", netlist, arguments.corner,
-                              arguments.folder / "bench", ["single_margin_pct"])
+                              arguments.folder / "bench", [side[0] for side in SIDES])
         sweep = bench_run.run(DC_DECK, netlist, arguments.corner, arguments.folder / "dc",
-                              ["miss_at_zero", "dc_margin_pct"])
+                              [name for side in SIDES for name in side[1:3]])
     except bench_run.BenchError as error:
         print(f"FAIL {error} (logs under {arguments.folder})")
         return 1
 
     vdd = bench_run.corner(arguments.corner)["vdd"]
-    transient, held = bench["single_margin_pct"], sweep["dc_margin_pct"]
     print(f"netlist {netlist} at {arguments.corner}")
-    print(f"bench single_margin_pct = {transient:g}, DC crossing of 0.1 VDD = {held:.3f}% of VDD")
-    if sweep["miss_at_zero"] >= 0.1 * vdd:
-        print(f"FAIL the DC sweep does not start precharged: MISS = {sweep['miss_at_zero']:g} V with A low")
-        return 1
-    if not held - BELOW <= transient <= held + ABOVE:
-        print(f"FAIL the bench margin is not within {BELOW} points under to {ABOVE} points over the DC figure")
-        return 1
-    print("PASS")
-    return 0
+    problems = []
+    for figure, dc_figure, quiet, inputs in SIDES:
+        transient, held = bench[figure], sweep[dc_figure]
+        print(f"bench {figure} = {transient:g}, DC crossing of 0.1 VDD with every {inputs} swept = {held:.3f}% of VDD")
+        if sweep[quiet] >= 0.1 * vdd:
+            problems.append(f"the DC sweep of the {inputs} inputs does not start precharged: MISS = {sweep[quiet]:g} V")
+        elif not held - BELOW <= transient <= held + ABOVE:
+            problems.append(f"{figure} is not within {BELOW} points under to {ABOVE} points over the DC figure")
+    return bench_run.verdict(problems)
 
 
 if __name__ == "__main__":

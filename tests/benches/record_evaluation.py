@@ -17,7 +17,7 @@ import bench_run
 ROOT = bench_run.ROOT
 CELL = "tsz_mlfoot4_1"
 DECK = ROOT / "benches" / "mlfoot4_delay.sp"
-STATES = [f"bit{bit}_{side}" for side in ("a1b0", "a0b1") for bit in range(4)]
+STATES = [f"bit{bit}_{side}_rest{rest}" for rest in (0, 1) for side in ("a1b0", "a0b1") for bit in range(4)]
 
 
 def keeper_ratio(sizes):

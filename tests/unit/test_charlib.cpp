@@ -19,6 +19,7 @@
 #include "sim/corner.hpp"
 #include "sim/netlist.hpp"
 #include "sim/ngspice.hpp"
+#include "sim/standing.hpp"
 
 namespace fs = std::filesystem;
 using namespace tarsize;
@@ -73,7 +74,8 @@ charlib::CellSpec footed_spec(const fs::path &netlist) {
         for (int i = 0; i < 4; ++i) list.push_back({side + std::to_string(i), Direction::Input});
     list.insert(list.end(), {{"CLK", Direction::Input}, {"MISS", Direction::Output}, {"VDD", Direction::Power},
                              {"VSS", Direction::Ground}});
-    return {"tsz_mlfoot4_1", ports(list), "MISS", "CLK & ((A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3))", 81.6, netlist};
+    return {"tsz_mlfoot4_1", ports(list), "MISS", "CLK & ((A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3))", 81.6, netlist,
+            sim::read_low_phase(source / "cells" / "sizes" / "tsz_mlfoot4_1.precharge.toml")};
 }
 
 }  // namespace
@@ -348,7 +350,8 @@ TEST_CASE("the sweep finds a weak A1 branch as the slowest evaluate state") {
     charlib::CellReport report;
     auto [rise, fall] =
         characteriser.slowest_states(footed_spec(as_spice(cases / "mlfoot4" / "weak_bit1_a1b0.cdl", folder)), report, sweep_step);
-    CHECK(rise.text(4) == "A=0010 B=0000");
+    CHECK((rise.a ^ rise.b) == 0b0010);
+    CHECK((rise.a & 0b0010) != 0);
 }
 
 TEST_CASE("the sweep finds a weak B2 branch as the slowest evaluate state") {
@@ -358,7 +361,8 @@ TEST_CASE("the sweep finds a weak B2 branch as the slowest evaluate state") {
     charlib::CellReport report;
     auto [rise, fall] =
         characteriser.slowest_states(footed_spec(as_spice(cases / "mlfoot4" / "weak_bit2_a0b1.cdl", folder)), report, sweep_step);
-    CHECK(rise.text(4) == "A=0000 B=0100");
+    CHECK((rise.a ^ rise.b) == 0b0100);
+    CHECK((rise.b & 0b0100) != 0);
 }
 
 TEST_CASE("a keeper that wins stops the cell with the measure named") {

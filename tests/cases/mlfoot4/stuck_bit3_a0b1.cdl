@@ -1,4 +1,4 @@
-* tsz_mlfoot4_1 stand-in sizes, with MNB3 at 0.30/2.00 um so that only state bit3_a0b1 stays below 50% through evaluate
+* tsz_mlfoot4_1 stand-in sizes, with MNB3 at 0.30/2.00 um so that only the two bit3_a0b1 states stay below 50% through evaluate
 .SUBCKT tsz_mlfoot4_1 A0 A1 A2 A3 B0 B1 B2 B3 CLK MISS VDD VSS
 *.PININFO A0:I A1:I A2:I A3:I B0:I B1:I B2:I B3:I CLK:I MISS:O VDD:B VSS:B
 MPC PN CLK VDD VDD sg13_lv_pmos m=1 w=1.120u l=0.130u ng=2
