@@ -95,9 +95,14 @@ tsz_mlfoot4_1 gets the arcs and checks of doc/rules.rst (Timing arcs and checks)
        of a 2 ns evaluate, because a matching PN is held only by the keeper loop. A DC solution
        at ss found PN part way down at 23.8 nW against 4.6 nW.
 
-The slowest state of each CLK edge is found once per corner by a sweep over the eight
-single-mismatch states at 0.0966 ns and 0.0234 pF, and the whole table is filled at it. The
-precharge delays of the eight states tie within 0.1 ps, so we tried filling the precharge tables
+The slowest state of each CLK edge is found once per corner by a sweep at 0.0966 ns and
+0.0234 pF, and the whole table is filled at it. The sweep runs the sixteen states of the loop's
+evaluate figure (every bit and branch type, with the other bits matched at 0 and at 1) on the
+loop's stimulus: a matching compare, then a CLK low phase with the mismatching input rising at
+its start, then the evaluate and the precharge after it. The length of the low phase is read
+from the cell's precharge record, cells/sizes/tsz_mlfoot4_1.precharge.toml (doc/loop.rst), and
+a footed cell without one stops with that reason. The sweep used to start from the DC state with
+the eight states matched at 0. The precharge delays of those eight tied within 0.1 ps, so we tried filling the precharge tables
 at the evaluate state too, which would save 49 runs a corner. The delays and transitions stayed
 within 0.2 ps, but the precharge energy moved by 3.7% at tt and 4.1% at fs_hot (a characterisation
 run with that change against the committed libraries), so each edge keeps its own state. A test

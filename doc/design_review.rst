@@ -594,3 +594,69 @@ sign-off or CI run was part of it.
      - Both describe them, with the runs that measured them.
      - doc/charlib.rst, Threshold searches, and doc/ci.rst
      - closed
+
+Review of the loop's worst case
+-------------------------------
+
+A second simulation of the loop's pick, with decks written apart from ours, found three cases
+where the loop's evaluate delay and single margin were not the worst case. Each was fixed in the
+loop, the benches and the characteriser's state sweep, and the loop ran again on the fixed
+figures. The runs behind the rows are the precharge studies and the loop run of 2026-12-21
+(doc/loop.rst, Standing data and Run) and the sign-off run named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 26 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - The mismatching input rose 750 ps before CLK, and the foot node, which charges through
+       the mismatching branch while CLK is low, reached 0.61 V against 0.96 V when the data had
+       stood through the whole low phase. The second simulation put the slowest delay at 212.5 ps
+       at tt and 356.9 ps at ss, 1.6% and 2.2% over the picks.
+     - wrong result
+     - The data change at the start of the CLK low phase, and the phase is the least on a 0.1 ns
+       grid after which doubling it moves the slowest delay by under 0.5 ps at every loop corner:
+       5.0 ns, set by ss. It is written once, in cells/sizes/tsz_mlfoot4_1.precharge.toml, which
+       the loop, the characteriser's sweep and the delay bench read. The delay still creeps by
+       0.3 to 0.5 ps a doubling beyond that (the record's probes), and the DC start of the
+       Liberty tables is its end point.
+     - sizing/the low phase of a stand-in whose delay grows with the hold meets the rule, and
+       the precharge record with its doubling run at every corner
+     - closed
+   * - W2
+     - The state set held the other bits matched at 0 only. A state with a matching bit at 1
+       was 0.26% (tt) and 0.11% (ss) slower than the loop's worst.
+     - wrong result
+     - Sixteen states: every bit and branch type, with the other bits all at 0 and all at 1, in
+       the loop, the bench and the characteriser's sweep. The study runs the 64 patterns once at
+       every loop corner, and the slowest, bit 3 through A_N and B with the others at 1, is in
+       the set at all five, 0.57 to 0.80 ps ahead of the slowest mixed pattern.
+     - mlfoot4_delay_worst_rest1 and _rest0, sizing/a state with the other bits matched at 1
+       comes out worst, the sweep in the precharge record and agreement/sweep_record_tt and _ss
+     - closed
+   * - W3
+     - The single-side margin pulsed the A inputs only. With the pulse on every B input the
+       margin at fs_hot was 40.2% against 40.5%.
+     - wrong result
+     - benches/mlfoot4_noise.sp prints single_b_margin_pct, our row mlfoot4_single_noise_b holds
+       it to 40% at every corner beside the locked A-side row, and the loop judges the smaller
+       side. On the new pick the B side is 40.2% at fs_hot.
+     - mlfoot4_noise_b_side_lower and _a_side_lower, mlfoot4_bench_cut_noise_b_output_fails,
+       sizing/the smaller single margin is judged, signoff's spec check
+     - closed
+   * - W4
+     - Found while the bench was rewritten: its MISS target counted rises from the start of the
+       run, so a MISS that rose in the matching compare and stayed up read as a negative delay,
+       which the worst-state tree passed over. The loop's own reading did the same.
+     - wrong result
+     - The MISS crossing is taken from CLK's second ramp in both, so such a state has no delay
+       and fails its measure.
+     - mlfoot4_delay_early_miss_fails, sizing/a MISS still high from the matching compare gives
+       no delay
+     - closed

@@ -68,11 +68,13 @@ bit, both branch devices and the foot in series (1/K_eff is the sum of their L/W
 Sizes
 -----
 
-The sizes come from the sizing loop (doc/loop.rst), which started from the first sizes, chosen on the
-schematic and judged every candidate on its extracted layout. The loop moved three classes: the
-precharge PMOS from 0.80 to 0.64 um, the keeper from L = 0.21 to 0.25 um, and the output PMOS
-from 3.36 to 2.28 um. Its run (cells/sizes/tsz_mlfoot4_1.loop.txt, 25 candidates) gives the
-reasons below.
+The sizes come from the sizing loop (doc/loop.rst), which judges every candidate on its extracted
+layout. Its first run started from the first sizes, chosen on the schematic, and moved three
+classes: the precharge PMOS from 0.80 to 0.64 um, the keeper from L = 0.21 to 0.25 um, and the
+output PMOS from 3.36 to 2.28 um (25 candidates). Two more runs, on data that stood through a
+4.9 ns low phase and with the B-side margin, took the output PMOS on to 1.92 um and the precharge
+PMOS to 0.48 um, each the bottom of its range (doc/loop.rst, Run). The reasons below come from
+those runs.
 
 .. list-table::
    :header-rows: 1
@@ -87,20 +89,24 @@ reasons below.
      - 2.08/0.13, 4
      - three fingers were 0.3% to 0.7% worse
    * - MPC
-     - 0.64/0.13, 2
-     - 0.48 um lets MISS reach 13% of VDD at ss in a match after a 0.5 ns CLK low
+     - 0.48/0.13, 2
+     - the bottom of the loop's range; 1.1% better in delay times energy than 0.64 um, for a site
+       of width, 441 ps of recovery at ss and MISS at 8.6% of VDD in a match after a 0.5 ns CLK
+       low at ss
    * - MPI, MNI
      - 0.30/0.20 and 0.52/0.20, 1
      - complements that trip low (0.376 VDD at fs_hot), see Noise below; not moved by the loop
    * - MPO, MNO
-     - 2.28/0.13, 3 and 0.30/0.13, 1
-     - high-skew output stage; each 0.12 um step down per finger gained 0.6% to 1.5%
+     - 1.92/0.13, 3 and 0.30/0.13, 1
+     - high-skew output stage; each 0.12 um step down per finger gained 0.6% to 1.5% in the first
+       run and the last one 0.12%, which ends the range; with the narrow precharge, 2.28 um lets
+       MISS reach 10.6% of VDD at ss in a match after a 0.5 ns CLK low
    * - MPF, MNF
      - 0.60/0.13 and 0.30/0.13, 1
      - feedback inverter; not moved by the loop
    * - MPK
      - 0.30/0.25, 1
-     - K = 0.675; at L = 0.27 um the common margin at fs_hot falls to 35.4%
+     - K = 0.675; at L = 0.27 um the common margin at fs_hot falls to 35.5%
 
 Noise
 -----
@@ -169,17 +175,20 @@ Via1 from above. From below, Metal2 cannot cross the buses, which blocks about 3
 Metal2 tracks over the cell for routes that would pass through the row. The LEF lists the buses
 as Metal2 obstructions and gives every input its gate area as ANTENNAGATEAREA.
 
-The cell is 45 sites (21.60 um, 81.6 um2), against 38 sites for four sg13g2_xor2_1 and one
-sg13g2_nor4_1. The chains take 6.56 um, the eight complements 4.64 um and the ten diffusion
-breaks 5.1 um, so the breaks and complements are where a smaller cell must come from.
+The cell is 46 sites (22.08 um, 83.5 um2), against 38 sites for four sg13g2_xor2_1 and one
+sg13g2_nor4_1. It was 45 until the loop took the precharge fingers to 0.24 um, narrower than a
+contact, whose columns then stand back behind contact pads (doc/layout.rst). On the 45-site cell
+the chains took 6.56 um, the eight complements 4.64 um and the ten diffusion breaks 5.1 um, so
+the breaks and complements are where a smaller cell must come from.
 
 Figures
 -------
 
-Extracted cell, from ``signoff run signoff/tarsize.toml`` on the loop's sizes (benches
-mlfoot4_delay and mlfoot4_noise, CLK an ideal 50 ps ramp, MISS loaded with 10 fF, evaluate held
-for 1 ns in the delay bench and 5 ns in the noise bench). The delays agree with the loop's picks
-to 0.003% or better.
+Extracted cell, from ``signoff run signoff/tarsize.toml`` of 2026-12-21 on the loop's sizes
+(benches mlfoot4_delay and mlfoot4_noise, CLK an ideal 50 ps ramp, MISS loaded with 10 fF, the
+data standing through a 5.0 ns CLK low phase before the evaluate, which is held for 1 ns in the
+delay bench and 5 ns in the noise bench). The delays agree with the loop's picks to 0.0021% or
+better.
 
 .. list-table::
    :header-rows: 1
@@ -187,37 +196,38 @@ to 0.003% or better.
    * - corner
      - evaluate delay (ps), worst state
      - common margin
-     - single margin
+     - single margin, A / B
      - MISS at end of evaluate
    * - tt (1.2 V, 25 C)
-     - 209.2, bit 3, B high
+     - 215.0, bit 3, B high, others at 1
      - 100%
-     - 49.7%
+     - 49.8% / 49.7%
      - 100% of VDD
    * - ss (1.08 V, 125 C)
-     - 349.1, bit 3, B high
+     - 358.4, bit 3, B high, others at 1
      - 100%
-     - 51.8%
+     - 51.8% / 52.1%
      - 100%
    * - fs_hot (fs, 1.2 V, 125 C)
-     - 207.0, bit 3, B high
+     - 213.7, bit 3, B high, others at 1
      - 100%
-     - 40.5%
+     - 40.5% / 40.2%
      - 100%
    * - sf_cold (sf, 1.08 V, -40 C)
-     - 325.0, bit 3, B high
+     - 328.6, bit 3, B high, others at 1
      - 100%
-     - 61.2%
+     - 61.2% / 61.4%
      - 100%
    * - sf_hot (sf, 1.08 V, 125 C)
-     - 276.2, bit 3, B high
+     - 284.6, bit 3, B high, others at 1
      - 100%
-     - 49.8%
+     - 49.9% / 50.3%
      - 100%
 
-The four bits are drawn alike, so the worst bit differs from the others by well under 1 ps, and
-only the branch type (B high, through A_N and B) is a real difference. The single-side margin at
-fs_hot is 0.5 points above the floor, and the keeper fault depends on that row.
+The four bits are drawn alike, so the worst bit differs from the others by well under 1 ps. The
+branch type (B high, through A_N and B) and the other bits' level are the real differences, 1.7
+and 1.9 ps at tt (doc/loop.rst, Standing data). The B-side margin at fs_hot is 0.2 points above the
+floor, and the keeper fault depends on the single-side rows.
 
 Faults
 ------
@@ -236,10 +246,11 @@ Faults
      - lvs
    * - the keeper drawn at half its width, in layout and schematic alike
      - keeper_width_halved.patch
-     - mlfoot4_single_noise at fs_hot (35.5% against 40.5% sized)
+     - mlfoot4_single_noise at fs_hot (35.6% against 40.5% sized; the B side reads 35.5%)
    * - the loop scoring the schematic netlist, its picks made again from those delays
      - loop_prelayout_netlist.patch
-     - mlfoot4_agreement at sf_cold (5.7%), and the provenance check
+     - mlfoot4_agreement at sf_cold (6.8%), mlfoot4_pick_agreement at every corner but fs_hot
+       (0.04% there), and the provenance check
 
 A keeper finger of 0.15 um cannot hold a contact, so the row builder draws any finger narrower
 than a contact needs with a pad of contactable diffusion at each of its columns, set back so the

@@ -48,10 +48,14 @@ The loop and the plain benches use this search with the same step, count and pas
      - every domino cell
      - every input low
      - every data input
-   * - single-side
+   * - single-side, A
      - single-rail cells
      - every input low
      - every A input
+   * - single-side, B
+     - single-rail cells
+     - every input low
+     - every B input
    * - match
      - tsz_mlfree4_1
      - see Footless cell
@@ -63,9 +67,14 @@ transition time, and falls only after CLK has fallen. The pass test takes the ma
 from CLK rising to CLK falling (50% points). The CLK transition and the MISS load are those of
 the loop's evaluate-delay figure.
 
+The single-side margin of a single-rail cell is the smaller of its two sides, and the loop judges
+that one. The specification's row reads the A side, and our row mlfoot4_single_noise_b holds the
+B side to the same 40% floor. The two differ because the complements and the branch types are
+not symmetric: on the drawn cell the B side is 0.3 points lower at fs_hot.
+
 A test of the search (mlfoot4_noise_window) runs the bench on a stand-in cell whose MISS rises
-only while A0 is between 0.36 and 0.48 VDD. The search must return 35.9% on both sides. A plain
-bisection over the whole range with the same five steps would return 96.9%.
+only while A0 or B0 is between 0.36 and 0.48 VDD. The search must return 35.9% on all three
+sides. A plain bisection over the whole range with the same five steps would return 96.9%.
 
 Timing arcs and checks
 ----------------------
