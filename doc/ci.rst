@@ -287,6 +287,56 @@ like signoff's, with LC_CTYPE set and a compiler cache holding only the main bui
 view builds took 7.4 to 7.8 s and compiled mlfoot4.cpp only, and the pre-layout pair took 78 s
 and 62 s, of which their re-scores were 60 s and 59 s.
 
+The run after the loop's worst case
+-----------------------------------
+
+The evaluate delay now runs sixteen states on data that stood through a 5.0 ns low phase, where
+it ran eight states on a 750 ps hold, and the noise bench searches a third side. The run 'final8
+45d503e' ran alone on a clean clone, held to two cores with an empty HOME, as 'final7 6c376a9'
+had before the change. It passed 244 of 244 tests and ended in SIGNOFF OPEN on routed, liberty
+and spec only, with rebuilt 15 of 15 and faults 6 of 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - step (wall / CPU, s)
+     - final7 6c376a9
+     - final8 45d503e
+   * - packages
+     - 5 / 5
+     - 2 / 3
+   * - tool
+     - 105 / 192
+     - 70 / 126
+   * - cell views
+     - 1 / 1
+     - 1 / 1
+   * - extraction and characterisation
+     - 505 / 887
+     - 343 / 602
+   * - unit tests
+     - 491 / 973
+     - 588 / 1,161
+   * - signoff
+     - 838 / 1,578
+     - 985 / 1,887
+   * - total
+     - 1,945 / 3,636
+     - 1,989 / 3,780
+
+/usr/bin/time gave 3,716.4 s of user and 63.9 s of system time in 33:10 of wall. The rise of
+144 s is the delay bench and its users. The unit tests took 188 s more, the new bench and loop
+tests and the sweep checks among them. The signoff step took 309 s more, most of it in the
+faults check (432 s of wall against 245 s), whose pre-layout entries re-score two evaluates at
+five corners and run the delay bench again. Characterisation took 285 s less: tsz_mlfoot4_1 took
+158, 241 and 156 s at tt, ss and fs_hot (555 s, against 825 s in final7). Its state sweep runs 16
+simulations instead of 8, and every other phase runs as many as before (at tt 105 table runs and
+264 setup and hold runs in both), but each run was shorter: the CLK to MISS tables took 54 s
+against 96 s at tt. We have not found out how much of that is the new sizes and how much the load
+on the machine during final7. The tool step is lower because the clone's compiler cache held objects of this
+machine's earlier builds, which a fresh machine would not have.
+
 Projection for the ten-cell library
 -----------------------------------
 
