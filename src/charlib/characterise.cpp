@@ -234,15 +234,22 @@ Points pulse(double t1, double t2, double ramp, double low, double high) {
 // The input rises at start_time and falls once the output has settled; `estimate` is the
 // output transition expected, and is updated. out_rises: the output's edge when the input
 // rises; switching = false measures an input whose output must stay put (passive energy).
+// A lead gives the input's waveform before the measured pulse, which then rises where the lead
+// ends, low.
 PairMeasure edge_pair(Bench &bench, const std::string &input, const std::string &output, bool out_rises,
                       bool switching, double slew, double load, double leak_up, double leak_down, double &estimate,
-                      const std::string &what) {
+                      const std::string &what, const Points &lead = {}) {
     double v = bench.vdd(), ramp = slew * ns * full_ramp;
     bench.load(load * pf);
     for (int attempt = 0; attempt < settle_tries; ++attempt) {
         double window = ramp + std::max(5 * estimate + 0.1 * ns, min_settle);
-        double t1 = start_time, t2 = t1 + window, stop = t2 + window;
-        bench.drive(input, pulse(t1, t2, ramp, 0, v));
+        double t1 = lead.empty() ? start_time : lead.back().first, t2 = t1 + window, stop = t2 + window;
+        Points drive = pulse(t1, t2, ramp, 0, v);
+        if (!lead.empty()) {
+            drive.erase(drive.begin(), drive.begin() + 2);
+            drive.insert(drive.begin(), lead.begin(), lead.end());
+        }
+        bench.drive(input, drive);
         stop = bench.run(stop);
 
         Waveform out = bench.v(output);
@@ -815,12 +822,11 @@ class Footed {
 };
 
 // A matching compare, the low phase with the mismatching input rising at its start, then the
-// evaluate and the precharge after it, at one table point. Delays and transitions only.
+// evaluate and the precharge after it, at one table point. Only delays and transitions are read.
 PairMeasure Footed::standing_pair(const sim::MismatchState &s, std::size_t i, std::size_t j, const std::string &what) {
     sim::StandingData stimulus{spec_.low_phase};
     double ramp = axes_.slews[i] * ns * full_ramp;
     if (!(stimulus.low > 2 * ramp)) throw std::runtime_error(what + ": the CLK low phase is shorter than its ramps");
-    bench_.load(axes_.loads[j] * pf);
     unsigned a_final = s.a(bits_), b_final = s.b(bits_);
     for (int k = 0; k < bits_; ++k) {
         bench_.level(a(k), k != s.bit && (a_final >> k & 1));
@@ -828,39 +834,10 @@ PairMeasure Footed::standing_pair(const sim::MismatchState &s, std::size_t i, st
     }
     bench_.drive(s.a_side ? a(s.bit) : b(s.bit), stimulus.data(v_, ramp));
 
-    for (int attempt = 0; attempt < settle_tries; ++attempt) {
-        std::vector<std::pair<double, double>> clk = stimulus.clk(v_, ramp);
-        double window = ramp + std::max(5 * estimate_ + 0.1 * ns, min_settle);
-        double t1 = clk.back().first - ramp, t2 = t1 + window, stop = t2 + window;
-        clk.push_back({t2, v_});
-        clk.push_back({t2 + ramp, 0});
-        bench_.drive("CLK", clk);
-        stop = bench_.run(stop);
-
-        Waveform in = bench_.v("CLK"), out = bench_.v(spec_.output);
-        auto settled = [&](double t, bool high) {
-            double value = sim::value_at(out, t, what + ": settling of " + spec_.output);
-            return std::fabs(value - (high ? v_ : 0)) < settled_share * v_;
-        };
-        if (!settled(t2, true) || !settled(stop, false)) {
-            estimate_ *= 3;
-            continue;
-        }
-        PairMeasure m{};
-        m.settled_estimate = estimate_;
-        auto edge = [&](double from, bool rises, EdgeMeasure &e) {
-            Edge dir = rises ? Edge::Rise : Edge::Fall;
-            double t_in = sim::crossing(in, v_ / 2, dir, from, what + ": CLK at 50%");
-            e.delay = sim::crossing(out, v_ / 2, dir, from, what + ": " + spec_.output + " at 50%") - t_in;
-            e.transition = std::fabs(sim::crossing(out, 0.8 * v_, dir, from, what + ": " + spec_.output + " at 80%") -
-                                     sim::crossing(out, 0.2 * v_, dir, from, what + ": " + spec_.output + " at 20%"));
-        };
-        edge(t1, true, m.up);
-        edge(t2, false, m.down);
-        estimate_ = std::max({m.up.transition, m.down.transition, 10 * ps});
-        return m;
-    }
-    throw MeasureError(what + ": " + spec_.output + " did not settle within " + std::to_string(settle_tries) + " tries");
+    Points lead = stimulus.clk(v_, ramp);
+    lead.pop_back();
+    return edge_pair(bench_, "CLK", spec_.output, true, true, axes_.slews[i], axes_.loads[j], 0, 0, estimate_, what,
+                     lead);
 }
 
 // The delay a change to a mismatch settles to: the same change made 2 ns before CLK rises. A DC

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 
 #include <nlohmann/json.hpp>
@@ -77,11 +78,12 @@ std::vector<std::string> precharge_study(PrechargeOptions options) {
     }
     if (!failures.empty()) throw std::runtime_error("precharge study: " + failures.front());
     double low = low_ps * ps;
+    std::map<std::string, nlohmann::json> probes_at;
+    for (std::size_t i = 0; i < corners.size(); ++i) probes_at[corners[i].name] = least[i].result.at("probes");
 
     // the doubling run and the sweep over every pattern at the chosen phase
     std::vector<CornerRun> chosen = run_corners(corners, folder / "chosen", [&](const sim::Corner &corner, const fs::path &at) {
-        std::size_t index = &corner - corners.data();
-        const nlohmann::json &probes = least[index].result.at("probes");
+        const nlohmann::json &probes = probes_at.at(corner.name);
         auto known = [&](double t) -> const nlohmann::json * {
             for (const nlohmann::json &p : probes)
                 if (p.at("low_ps").get<long long>() == in_ps(t)) return &p;
@@ -146,9 +148,8 @@ std::vector<std::string> precharge_study(PrechargeOptions options) {
         if (std::fabs(doubled - at_low) >= low_tolerance / ps)
             failures.push_back(corners[i].name + ": doubling the chosen phase moves the delay by " + fixed(doubled - at_low, 2) + " ps");
         double set_slowest = 0;
-        for (const auto &[state, delay] : r.at("sweep").at("states").items())
-            if (state.size() > 6 && (state.substr(state.size() - 6) == "_rest0" || state.substr(state.size() - 6) == "_rest1"))
-                set_slowest = std::max(set_slowest, delay.get<double>());
+        for (const sim::MismatchState &state : sim::mismatch_states(bits))
+            set_slowest = std::max(set_slowest, r.at("sweep").at("states").at(state.name(bits)).get<double>());
         if (sweep_delay > set_slowest)
             failures.push_back(corners[i].name + ": " + sweep_worst + " is slower than every state of the set, by " +
                                fixed(sweep_delay - set_slowest, 3) + " ps");
