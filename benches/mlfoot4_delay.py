@@ -104,6 +104,15 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
 
 
+def run_ngspice(folder):
+    """ngspice in batch on folder/run.sp with the folder's .spiceinit, logged to run.log: the log and exit code."""
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                              stdout=log, stderr=subprocess.STDOUT)
+    return (folder / "run.log").read_text(errors="replace"), done.returncode
+
+
 def read_figures(text, measures, returncode):
     printed = {}
     failed = []
@@ -156,13 +165,9 @@ def run(picks_path, precharge_path):
              f".param pick_ps = {{{pick}}}", f".param low_ps = {low_ps}", *body, ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
+    text, returncode = run_ngspice(folder)
     try:
-        return read_figures(text, measures, done.returncode)
+        return read_figures(text, measures, returncode)
     except BenchError as error:
         raise BenchError(f"{error} (log in {folder / 'run.log'})") from None
 

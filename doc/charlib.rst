@@ -129,12 +129,16 @@ table holds for the four pins of a side. report.txt names every such raise.
 
 The CLK low width is the larger of two figures after an evaluate in which every bit mismatched:
 the time from CLK falling (50%) to PN reaching 0.95 VDD, and the shortest low phase after which
-a matching compare keeps MISS below 0.1 VDD (doc/rules.rst, Precharge recovery), plus 5 ps.
-The second is the larger at fast CLK transitions (at tt and 0.51636 ns, 500 ps against 448 ps of
-recovery on the loop's sizes) and the first at 1.263 ns and above at tt and fs_hot. Where a
-matching compare already works 7 ps short of the recovery (the 5 ps margin and one 2 ps grid
-step), the recovery is the entry whatever the search would find, so the search is left out.
-report.txt gives both figures, or the one run that made the search unnecessary.
+every matching compare keeps MISS below 0.1 VDD, plus 5 ps. The matching compares are the four
+one-sided switches of doc/rules.rst, Precharge recovery (A falling, B rising, A rising and B
+falling), and each probe of the search runs them with B falling first, since it binds, so that a
+failing probe costs one run. In the characterisation of 2026-12-22 the second figure was the
+larger at every point but fs_hot at 2.5074 ns (at tt and 0.51636 ns, 600 ps against 501 ps of
+recovery), and B falling bound at every searched point. Where every matching compare already
+works 7 ps short of the recovery (the 5 ps margin and one 2 ps grid step), the recovery is the
+entry whatever the search would find, so the search is left out.
+report.txt gives both figures and the switch that bound, or the one run that made the search
+unnecessary.
 
 Threshold searches
 ------------------

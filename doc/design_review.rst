@@ -660,3 +660,10 @@ figures. The runs behind the rows are the precharge studies and the loop run of 
      - mlfoot4_delay_early_miss_fails, sizing/a MISS still high from the matching compare gives
        no delay
      - closed
+   * - W5
+     - The Liberty's CLK low width held only for a match reached by A falling. B falling needed up
+       to 14% more (ss, 2.5074 ns).
+     - wrong result
+     - The width covers all four one-sided switches.
+     - mlfoot4_width_b_rising, mlfoot4_width_matches
+     - closed

@@ -229,6 +229,42 @@ branch type (B high, through A_N and B) and the other bits' level are the real d
 and 1.9 ps at tt (doc/loop.rst, Standing data). The B-side margin at fs_hot is 0.2 points above the
 floor, and the keeper fault depends on the single-side rows.
 
+CLK low width
+~~~~~~~~~~~~~
+
+The Liberty's CLK low width (doc/rules.rst, Precharge recovery) holds for a match reached by any
+one side switching as CLK falls. These are the committed tables, from the characterisation of
+2026-12-22, in ns over the CLK transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.0186 ns
+     - 0.51636 ns
+     - 1.263 ns
+     - 2.5074 ns
+   * - tt
+     - 0.335
+     - 0.605
+     - 0.893
+     - 1.173
+   * - ss
+     - 0.549
+     - 0.823
+     - 1.257
+     - 1.731
+   * - fs_hot
+     - 0.363
+     - 0.623
+     - 0.901
+     - 1.295
+
+B falling binds everywhere but fs_hot at 2.5074 ns, where PN's recovery sets the entry. At these
+widths benches/mlfoot4_width.py, in ``signoff run signoff/tarsize.toml --only spec`` of the same
+day, found MISS at most 8.2% of VDD at tt, 8.6% at ss and 8.2% at fs_hot in the matching compare,
+and 7.3%, 7.7% and 6.9% with B rising at 0.0186 ns.
+
 Faults
 ------
 

@@ -206,21 +206,53 @@ tsz_mlfree4_1 the mismatching rails stay high for the 0.3 ns reset window and th
 fight is part of the figure.
 
 The loop requires a recovery time of at most 0.5 ns at every loop corner, at the CLK transition
-of its evaluate-delay figure. It also runs the bench below with CLK low for exactly 0.5 ns, and
-MISS must stay under 0.1 VDD in the matching compare, because recovery alone is too short a bound
-(see below). The 0.5 ns is our own target, not a kit figure. A cell that cannot meet it goes on
-the list of misses with its figures, and the target is not moved to fit.
+of its evaluate-delay figure. It also runs a matching compare after a CLK low phase of exactly
+0.5 ns, reached by A falling from 1111 to 0000 with B held at 0000, and MISS must stay under
+0.1 VDD in it, because recovery alone is too short a bound (see below). The 0.5 ns is our own
+target, not a kit figure. A cell that cannot meet it goes on the list of misses with its figures,
+and the target is not moved to fit.
 
 The characteriser writes the fall constraint of a ``min_pulse_width`` group on CLK, as a table
 over CLK transition at the kit's four pulse-width points (0.0186, 0.51636, 1.263 and 2.5074 ns),
 at tt, ss and fs_hot. The value is the larger of the recovery time and the shortest CLK low time
-after which the bench below passes. The recovery time alone is too short. On the first sizes,
-at tt and 0.51636 ns, it gave 0.416 ns, and the bench then saw MISS reach 0.56 VDD, because with
-the inputs switching to a match as CLK falls, branch nodes that were left low share charge with
-PN in the next evaluate. OpenSTA then reports it as pulse-width slack at every domino CLK pin of tagcmp. In our probe a 0.30 ns low phase against a
-0.40 ns requirement gave -0.10 ns of slack with edge arcs and no check with combinational ones.
+after which every matching compare of the bench below keeps MISS under 0.1 VDD, plus 5 ps. The
+recovery time alone is too short. On the first sizes, at tt and 0.51636 ns, it gave 0.416 ns,
+and the bench then saw MISS reach 0.56 VDD, because branch nodes that the mismatch left low
+share charge with PN in the next evaluate. OpenSTA then reports it as pulse-width slack at every
+domino CLK pin of tagcmp. In our probe a 0.30 ns low phase against a 0.40 ns requirement gave
+-0.10 ns of slack with edge arcs and no check with combinational ones.
 
-A bench runs an all-mismatch compare, holds CLK low for exactly the Liberty width, switches the
-inputs to a match as CLK falls (0.0186 ns transition), and then runs a matching compare, in which
-MISS must stay below 0.1 VDD. signoff's
-arcs check also simulates the width for the cells that do not give it vectors.
+Data may take any value while CLK is low, so the width must hold for every match the data can
+switch to. The bench runs a compare in which every bit mismatched, holds CLK low for the width,
+moves one side of every bit to the match as CLK falls (0.0186 ns transition) and then runs the
+matching compare. It does so for each of the four one-sided switches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - mismatch
+     - match
+     - what stays on PN
+   * - A = 1111, B = 0000
+     - A falls to 0000
+     - nothing the mismatch discharged, because the A devices turn off
+   * - A = 1111, B = 0000
+     - B rises to 1111
+     - the discharged nodes between A and B_N, through the A devices
+   * - A = 0000, B = 1111
+     - A rises to 1111
+     - the discharged nodes between A_N and B until A_N has fallen
+   * - A = 0000, B = 1111
+     - B falls to 0000
+     - the discharged nodes between A_N and B, through the A_N devices
+
+B falling binds at every point where the search sets the entry (all but fs_hot at 2.5074 ns,
+where the recovery does), and A falling at none. A match reached by A falling on two bits and B
+rising on the other two came out between those two in our probe at tt, ss and fs_hot. Our bench
+also needs MISS to have risen in the mismatching compare, so that the discharge really happened.
+signoff's arcs check simulates the width only for the cells that
+do not give it vectors, so for tsz_mlfoot4_1 our own bench benches/mlfoot4_width.py runs it at
+all four points of the committed Liberty at tt, ss and fs_hot. Our rows mlfoot4_width_b_rising
+(B rising at 0.0186 ns) and mlfoot4_width_matches (the worst of the sixteen) hold its MISS under
+10% of VDD.

@@ -62,12 +62,20 @@ add_test(NAME mlfoot4_constraints_hold_just_short_fails
                  --folder ${constraint_runs}/hold_just_short)
 set_tests_properties(mlfoot4_constraints_hold_just_short_fails PROPERTIES
                      PASS_REGULAR_EXPRESSION "FAIL A0 hold_falling rise_constraint does not work at -0\\.3915 ns")
+# The width holds only if it holds for each one-sided switch to the match. B falling binds at tt,
+# between 0.599 and 0.600 ns on the bench's stimulus.
 add_test(NAME mlfoot4_constraints_width_just_short_fails
          COMMAND ${check_constraints} --liberty ${constraint_sample} --netlist ${constraint_netlist} --corner tt
-                 --only CLK --change CLK:min_pulse_width:fall_constraint=0.4795
+                 --only CLK --change CLK:min_pulse_width:fall_constraint=0.596
                  --folder ${constraint_runs}/width_just_short)
 set_tests_properties(mlfoot4_constraints_width_just_short_fails PROPERTIES
-                     PASS_REGULAR_EXPRESSION "FAIL CLK min_pulse_width fall_constraint does not work at 0\\.4795 ns")
+                     PASS_REGULAR_EXPRESSION "FAIL CLK min_pulse_width fall_constraint does not work at 0\\.5960 ns \\(afall 0\\.0[0-9]* VDD, brise 0\\.0[0-9]* VDD, arise 0\\.0[0-9]* VDD, bfall 0\\.1[0-9]* VDD")
+add_test(NAME mlfoot4_constraints_width_just_long_works
+         COMMAND ${check_constraints} --liberty ${constraint_sample} --netlist ${constraint_netlist} --corner tt
+                 --only CLK --change CLK:min_pulse_width:fall_constraint=0.603 --require-disturbed
+                 --folder ${constraint_runs}/width_just_long)
+set_tests_properties(mlfoot4_constraints_width_just_long_works PROPERTIES
+                     PASS_REGULAR_EXPRESSION "PASS every item works" FAIL_REGULAR_EXPRESSION "FAIL")
 
 # inputs that must fail with a message
 add_test(NAME mlfoot4_constraints_missing_liberty_fails
@@ -117,6 +125,7 @@ set_tests_properties(
   mlfoot4_constraints_setup_long_required_fails mlfoot4_constraints_make_just_short_fails
   mlfoot4_constraints_kill_just_short_fails mlfoot4_constraints_kill_just_long_works
   mlfoot4_constraints_hold_just_short_fails mlfoot4_constraints_width_just_short_fails
+  mlfoot4_constraints_width_just_long_works
   mlfoot4_constraints_missing_liberty_fails mlfoot4_constraints_cut_liberty_fails
   mlfoot4_constraints_garbled_number_fails mlfoot4_constraints_missing_cell_fails
   mlfoot4_constraints_missing_group_fails mlfoot4_constraints_wrong_corner_fails

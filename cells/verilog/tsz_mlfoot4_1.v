@@ -32,6 +32,6 @@ module tsz_mlfoot4_1 (A0, A1, A2, A3, B0, B1, B2, B3, CLK, MISS);
     $hold(negedge CLK, B2, -0.3450);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $setup(B3, posedge CLK, 0.1330);  // tarsize_tt: setup_rising, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
     $hold(negedge CLK, B3, -0.3450);  // tarsize_tt: hold_falling, larger of rise_constraint (0.51636, 0.51636) and fall_constraint (0.51636, 0.51636)
-    $width(negedge CLK, 0.5470);  // tarsize_tt: min_pulse_width fall_constraint (0.51636)
+    $width(negedge CLK, 0.6050);  // tarsize_tt: min_pulse_width fall_constraint (0.51636)
   endspecify
 endmodule

@@ -424,6 +424,22 @@ std::size_t slowest(const std::vector<double> &delays, const std::string &what) 
     return worst;
 }
 
+EveryCheck::EveryCheck(std::vector<Check> checks) : checks_(std::move(checks)) {
+    if (checks_.empty()) throw std::invalid_argument("EveryCheck needs at least one check");
+}
+
+bool EveryCheck::operator()(double x) {
+    for (const Check &check : checks_) {
+        if (check.second(x)) continue;
+        if (x > longest_failing_) {
+            longest_failing_ = x;
+            binding_ = check.first;
+        }
+        return false;
+    }
+    return true;
+}
+
 Threshold search_threshold(const std::function<bool(double)> &passes, Bracket start, double resolution, int limit,
                            const std::string &what) {
     if (!std::isfinite(start.centre) || !std::isfinite(start.half_width) || start.half_width < 0)
@@ -675,6 +691,15 @@ Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellRepor
     return cell;
 }
 
+// One side of every bit moves as CLK falls, from an all-mismatch compare to a match at the level it
+// moves to. Listed with the usual binder first, so that a width too short costs one run.
+struct WidthMatch {
+    char side;
+    bool rising;
+    std::string text() const { return std::string(1, side) + (rising ? " rising" : " falling"); }
+};
+const WidthMatch width_matches[] = {{'B', false}, {'B', true}, {'A', true}, {'A', false}};
+
 // footed match lines: data pins A0.. and B0.., CLK, MISS
 class Footed {
   public:
@@ -791,7 +816,7 @@ class Footed {
     double settled_delay(const DataChange &c);
     bool setup_works(const DataChange &c, double setup);
     bool hold_works(const DataChange &c, double hold);
-    bool width_works(double clk_slew, double width);
+    bool width_works(double clk_slew, double width, const WidthMatch &match);
     double recovery(double clk_slew);
 
     // where the time goes, phase by phase
@@ -911,9 +936,9 @@ bool Footed::hold_works(const DataChange &c, double hold) {
 }
 
 // A matching compare right after a compare in which every bit mismatched, with CLK low for
-// `width` between its 50% points and the inputs switching to the match as CLK falls (0.0186 ns
+// `width` between its 50% points and one side switching to the match as CLK falls (0.0186 ns
 // transition). Works when MISS stays below 0.1 VDD through the second evaluate.
-bool Footed::width_works(double clk_slew, double width) {
+bool Footed::width_works(double clk_slew, double width, const WidthMatch &match) {
     double clk_ramp = clk_slew * ns * full_ramp, switch_ramp = 0.0186 * ns * full_ramp;
     if (width <= switch_ramp) return false;
     double t_clk = start_time + clk_ramp / 2;
@@ -929,8 +954,12 @@ bool Footed::width_works(double clk_slew, double width) {
     }
     clock.push_back({t_second + clk_ramp / 2, v_});
 
-    data({});
-    for (int i = 0; i < bits_; ++i) bench_.drive(a(i), {{0, v_}, {t_fall, v_}, {t_fall + switch_ramp, 0}});
+    double from = match.rising ? 0 : v_, to = match.rising ? v_ : 0;
+    for (int i = 0; i < bits_; ++i) {
+        bool a_moves = match.side == 'A';
+        bench_.level(a_moves ? b(i) : a(i), match.rising);
+        bench_.drive(a_moves ? a(i) : b(i), {{0, from}, {t_fall, from}, {t_fall + switch_ramp, to}});
+    }
     bench_.drive("CLK", clock);
     bench_.load(miss_load);
     double end = bench_.run(t_second + evaluate_hold);
@@ -1169,20 +1198,24 @@ Cell Footed::run() {
 
     // CLK low width from the recovery of PN after every bit mismatched
     Table width = table("constrained_pin_transition", axes_.width_slews, "", {});
-    // The low width is the larger of PN's recovery and the shortest low phase after which a matching
-    // compare stays quiet. With the inputs switching to a match as CLK falls, branch nodes left low
-    // share charge with PN in the next evaluate. Where a matching compare already works a guard and
-    // a grid step short of the recovery, the recovery is the entry and the search is left out.
-    // Otherwise the search starts where the recovery plus the last point's excess over it predicts.
+    // The low width is the larger of PN's recovery and the shortest low phase after which every
+    // matching compare of width_matches stays quiet. A side that stays high through the switch keeps
+    // its branch devices on, so the inner nodes that the mismatch discharged share charge with PN
+    // in the next evaluate. Where every match already works a guard and a grid step short of the
+    // recovery, the recovery is the entry and the search is left out. Otherwise the search starts
+    // where the recovery plus the last point's excess over it predicts.
     double excess = std::nan("");
     for (std::size_t i = 0; i < axes_.width_slews.size(); ++i) {
         double slew = axes_.width_slews[i];
         double recovered = recovery(slew);
-        auto works = [&](double w) { return width_works(slew, w); };
-        char line[160];
+        std::vector<EveryCheck::Check> checks;
+        for (const WidthMatch &match : width_matches)
+            checks.push_back({match.text(), [&, match](double w) { return width_works(slew, w, match); }});
+        EveryCheck works(checks);
+        char line[200];
         double probe = recovered - guard - width_resolution;
         if (works(probe)) {
-            std::snprintf(line, sizeof line, "CLK low width at %.4g ns: PN recovers in %.1f ps, a matching compare "
+            std::snprintf(line, sizeof line, "CLK low width at %.4g ns: PN recovers in %.1f ps, every matching compare "
                           "already works at %.1f ps", slew, recovered / ps, probe / ps);
             report_.notes.push_back(line);
             width.values[0][i] = to_ns(recovered);
@@ -1190,10 +1223,10 @@ Cell Footed::run() {
         }
         std::snprintf(line, sizeof line, ": CLK low width at %.4g ns CLK transition", slew);
         Bracket start = std::isfinite(excess) ? Bracket{recovered + excess, 16 * ps} : Bracket{recovered, 20 * ps};
-        double quiet = search(works, start, width_resolution, at_corner() + line);
+        double quiet = search(std::ref(works), start, width_resolution, at_corner() + line);
         excess = quiet - recovered;
-        std::snprintf(line, sizeof line, "CLK low width at %.4g ns: PN recovers in %.1f ps, a matching compare needs %.1f ps",
-                      slew, recovered / ps, quiet / ps);
+        std::snprintf(line, sizeof line, "CLK low width at %.4g ns: PN recovers in %.1f ps, a matching compare needs "
+                      "%.1f ps (%s binds)", slew, recovered / ps, quiet / ps, works.binding().c_str());
         report_.notes.push_back(line);
         width.values[0][i] = to_ns(std::max(recovered, quiet + guard));
     }

@@ -1,9 +1,11 @@
 #pragma once
 
+#include <cmath>
 #include <filesystem>
 #include <functional>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "charlib/liberty.hpp"
@@ -92,6 +94,23 @@ struct Threshold {
 // grid is fixed, the value does not depend on where the search started. At most `limit` runs.
 Threshold search_threshold(const std::function<bool(double)> &passes, Bracket start, double resolution, int limit,
                            const std::string &what);
+
+// Several monotone checks of one threshold, each failing below a threshold of its own, as one
+// test for search_threshold: it passes where every check passes, so the search lands on the
+// largest threshold. The checks run in order and stop at the first failure, so put the usual
+// binder first. binding() names the check that failed at the longest point that failed.
+class EveryCheck {
+  public:
+    using Check = std::pair<std::string, std::function<bool(double)>>;
+    explicit EveryCheck(std::vector<Check> checks);
+    bool operator()(double x);
+    const std::string &binding() const { return binding_; }
+
+  private:
+    std::vector<Check> checks_;
+    double longest_failing_ = -HUGE_VAL;
+    std::string binding_;
+};
 
 // The values an earlier library of the same corner (the committed one) gives a setup or hold
 // table, as the search found them: the entries less the guard that the characteriser adds, `axis`

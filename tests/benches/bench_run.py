@@ -214,6 +214,35 @@ def verdict(problems, passed="PASS"):
     return 1 if problems else 0
 
 
+def run_command_bench(command, netlist, corner_name, folder):
+    """A command bench of signoff/tarsize.toml, with the SIGNOFF_* settings that signoff gives it made here."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = corner(corner_name)
+    header_path = folder / "header.spice"
+    header_path.write_text("\n".join([f"* {corner_name}", *header(entry)]) + "\n")
+    environment = dict(os.environ, SIGNOFF_CORNER=corner_name, SIGNOFF_DIR=str(folder / "run"),
+                       SIGNOFF_HEADER=str(header_path), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_PROCESS=entry["process"], SIGNOFF_VDD=str(entry["vdd"]),
+                       SIGNOFF_TEMP=str(entry["temp"]))
+    return subprocess.run([sys.executable, *map(str, command)], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
+
+
+def command_failed(done, message):
+    """Problems with a command bench run that must fail: exit code 1, no figure, and an error matching message."""
+    print(f"exit code {done.returncode}")
+    print(f"stderr: {done.stderr.strip()}")
+    problems = []
+    if done.returncode != 1:
+        problems.append(f"exit code {done.returncode}, not 1")
+    if re.search(r"(?m)^\w+ = ", done.stdout):
+        problems.append("the run printed figures")
+    if not re.search(message, done.stderr):
+        problems.append(f"the error does not match '{message}'")
+    return problems
+
+
 def run(deck, netlist, corner_name, folder, expected=(), control=(), precharge=PRECHARGE, low_ps=None):
     write_run(deck, netlist, corner_name, folder, control, precharge, low_ps)
     text, returncode = simulate(folder)

@@ -2,9 +2,6 @@
 """benches/mlfoot4_delay.py at one corner, run outside signoff with the SIGNOFF_* settings made here."""
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,16 +18,7 @@ ROUNDING = 5e-6
 
 
 def run_script(netlist, picks, precharge, corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    entry = bench_run.corner(corner)
-    header = folder / "header.spice"
-    header.write_text("\n".join([f"* {corner}", *bench_run.header(entry)]) + "\n")
-    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(folder / "run"),
-                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_PROCESS=entry["process"], SIGNOFF_VDD=str(entry["vdd"]),
-                       SIGNOFF_TEMP=str(entry["temp"]))
-    return subprocess.run([sys.executable, str(SCRIPT), "--picks", str(picks), "--precharge", str(precharge)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return bench_run.run_command_bench([SCRIPT, "--picks", picks, "--precharge", precharge], netlist, corner, folder)
 
 
 def check_pass(done, pick, side):
@@ -53,19 +41,6 @@ def check_pass(done, pick, side):
     return problems
 
 
-def check_fail(done, message):
-    print(f"exit code {done.returncode}")
-    print(f"stderr: {done.stderr.strip()}")
-    problems = []
-    if done.returncode != 1:
-        problems.append(f"exit code {done.returncode}, not 1")
-    if re.search(r"(?m)^\w+ = ", done.stdout):
-        problems.append("the run printed figures")
-    if not re.search(message, done.stderr):
-        problems.append(f"the error does not match '{message}'")
-    return problems
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", required=True, type=Path, help="SIGNOFF_NETLIST of the run")
@@ -83,7 +58,7 @@ def main():
 
     done = run_script(arguments.netlist, arguments.picks, arguments.precharge, arguments.corner, arguments.folder)
     if arguments.fails:
-        problems = check_fail(done, arguments.fails)
+        problems = bench_run.command_failed(done, arguments.fails)
     else:
         problems = check_pass(done, arguments.pick, arguments.side)
     return bench_run.verdict(problems)

@@ -10,6 +10,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import bench_run
+import liberty_reader
+import mlfoot4_width as width_bench
+from mlfoot4_width import Probe, picoseconds
+from liberty_reader import LibertyError
 
 CELL = "tsz_mlfoot4_1"
 DATA_PINS = ["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]
@@ -24,150 +28,9 @@ DELAY_LIMIT = 1.10
 MISS_LIMIT = 0.1
 SHORT = 0.3
 TWENTY_EIGHTY = 0.6
-MAX_STEP_PS = 2
-TAIL_NS = 0.02
-
-# The width probe switches its inputs from the mismatch to the match at CLK's falling 50% point, with the
-# smallest transition of the kit's axis, so that they are settled as early in the low phase as a driver can.
-SWITCH_TRANSITION_NS = 0.0186
 
 
-class LibertyError(Exception):
-    pass
-
-
-# Liberty reader
-
-@dataclass
-class Token:
-    text: str
-    start: int
-    line: int
-
-
-@dataclass
-class Group:
-    kind: str
-    names: list
-    line: int
-    attributes: dict = field(default_factory=dict)
-    children: list = field(default_factory=list)
-
-    def groups(self, kind):
-        return [child for child in self.children if child.kind == kind]
-
-    def simple(self, name):
-        values = self.attributes.get(name)
-        return values[0][0].text.strip('"') if values else None
-
-
-TOKEN = re.compile(r'(?P<space>(?:\s|\\[ \t]*\r?\n)+)|(?P<comment>/\*.*?\*/)|'
-                   r'(?P<string>"(?:[^"\\\n]|\\[ \t]*\r?\n|\\[^\n])*")|'
-                   r'(?P<mark>[(){}:;,])|(?P<word>[^\s(){}:;,"\\/]+)', re.S)
-BLANK = r"(?:\s|\\[ \t]*\r?\n)*"
-MARKS = set("(){}:;,")
-NAME = re.compile(r"[A-Za-z_][\w.]*")
-
-
-def tokens_of(text, path):
-    tokens = []
-    position = 0
-    line = 1
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise LibertyError(f"{path} line {line}: cannot read '{text[position:position + 20].strip()}'")
-        if match.lastgroup in ("string", "mark", "word"):
-            tokens.append(Token(match.group(), position, line))
-        line += match.group().count("\n")
-        position = match.end()
-    return tokens
-
-
-class Parser:
-    def __init__(self, tokens, path):
-        self.tokens = tokens
-        self.path = path
-        self.index = 0
-
-    def fail(self, message):
-        if self.index < len(self.tokens):
-            token = self.tokens[self.index]
-            raise LibertyError(f"{self.path} line {token.line}: {message}, found '{token.text}'")
-        raise LibertyError(f"{self.path}: {message}, found the end of the file")
-
-    def peek(self):
-        return self.tokens[self.index].text if self.index < len(self.tokens) else None
-
-    def take(self, expected=None):
-        text = self.peek()
-        if text is None or (expected and text != expected):
-            self.fail(f"expected '{expected}'" if expected else "expected more")
-        self.index += 1
-        return self.tokens[self.index - 1]
-
-    def value(self):
-        text = self.peek()
-        if text is None or text in MARKS:
-            self.fail("expected a value")
-        return self.take()
-
-    def arguments(self):
-        self.take("(")
-        values = []
-        while self.peek() != ")":
-            values.append(self.value())
-            if self.peek() == ",":
-                self.take()
-                if self.peek() == ")":
-                    self.fail("expected a value after ','")
-            elif self.peek() != ")":
-                self.fail("expected ',' or ')'")
-        self.take(")")
-        return values
-
-    def body(self, group, closing):
-        while self.peek() != closing:
-            if self.peek() == ";":
-                self.take()
-                continue
-            name = self.take()
-            if not NAME.fullmatch(name.text):
-                self.index -= 1
-                self.fail("expected an attribute or a group")
-            if self.peek() == ":":
-                self.take()
-                group.attributes.setdefault(name.text, []).append([self.value()])
-                if self.peek() not in (";", "}", None) and not NAME.fullmatch(self.peek()):
-                    self.fail(f"expected ';' after {name.text}")
-            elif self.peek() == "(":
-                values = self.arguments()
-                if self.peek() == "{":
-                    self.take()
-                    child = Group(name.text, [value.text.strip('"') for value in values], name.line)
-                    self.body(child, "}")
-                    self.take("}")
-                    group.children.append(child)
-                else:
-                    group.attributes.setdefault(name.text, []).append(values)
-            else:
-                self.fail(f"expected ':' or '(' after {name.text}")
-
-
-def numbers(token, path):
-    """The numbers of one quoted list, each with its place in the file."""
-    quoted = token.text.startswith('"')
-    content = token.text[1:-1] if quoted else token.text
-    offset = token.start + quoted
-    found = []
-    for part in content.split(","):
-        word = re.fullmatch(BLANK + r"(.*?)" + BLANK, part, re.S)
-        if not bench_run.NUMBER.fullmatch(word[1]):
-            raise LibertyError(f"{path} line {token.line}: '{word[1].strip()}' in a table is not a number")
-        found.append((float(word[1]), offset + word.start(1), offset + word.end(1)))
-        offset += len(part) + 1
-    return found
-
+# Liberty
 
 @dataclass
 class Item:
@@ -180,150 +43,50 @@ class Item:
     span: tuple
 
 
-def table_entry(table, templates, path, axes):
+def table_entry(library, table, axes):
     """The middle entry of a constraint table, with the transitions it stands for, in the library's unit."""
-    template = table.names[0] if table.names else ""
-    if template not in templates:
-        raise LibertyError(f"{path} line {table.line}: table template '{template}' is not defined")
-    variables = templates[template]
-    if len(variables) != axes:
-        raise LibertyError(f"{path} line {table.line}: template '{template}' has {len(variables)} "
-                           f"variables, not {axes}")
-    indexes = []
-    for k, variable in enumerate(variables, 1):
-        index = table.attributes.get(f"index_{k}") or templates.get((template, k))
-        if not index or len(index[0]) != 1:
-            raise LibertyError(f"{path} line {table.line}: no index_{k} for {variable}")
-        indexes.append([number for number, _, _ in numbers(index[0][0], path)])
-    values = table.attributes.get("values")
-    if not values or len(values) != 1:
-        raise LibertyError(f"{path} line {table.line}: no single values table")
-    rows = [numbers(token, path) for token in values[0]]
-    columns = len(indexes[1]) if axes == 2 else len(indexes[0])
-    expected_rows = len(indexes[0]) if axes == 2 else 1
-    if len(rows) != expected_rows or any(len(row) != columns for row in rows):
-        raise LibertyError(f"{path} line {table.line}: values are not {expected_rows} by {columns} as the indexes say")
-
-    middle = [(len(index) - 1) // 2 for index in indexes]
-    number, start, end = rows[middle[0]][middle[1]] if axes == 2 else rows[0][middle[0]]
-    transitions = {variable: index[k] for variable, index, k in zip(variables, indexes, middle)}
+    values = liberty_reader.table_values(library, table, axes)
+    middle = [(len(index) - 1) // 2 for index in values.indexes]
+    number, start, end = values.rows[middle[0]][middle[1]] if axes == 2 else values.rows[0][middle[0]]
+    transitions = {variable: index[k] for variable, index, k in zip(values.variables, values.indexes, middle)}
     return number, transitions, (start, end)
 
 
 def read_liberty(path, vdd, temperature):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"Liberty {path} does not exist")
-    text = path.read_text(errors="replace")
-    if "/*" in re.sub(r"/\*.*?\*/", "", text, flags=re.S):
-        raise LibertyError(f"{path}: a comment is not closed")
-    parser = Parser(tokens_of(text, path), path)
-    top = Group("file", [], 1)
-    parser.body(top, None)
-    libraries = top.groups("library")
-    if len(libraries) != 1 or top.attributes or len(top.children) != 1:
-        raise LibertyError(f"{path} does not hold exactly one library group")
-    library = libraries[0]
-
-    unit = library.simple("time_unit") or "1ns"
-    match = re.fullmatch(r"(1|10|100)(ps|ns)", unit)
-    if not match:
-        raise LibertyError(f"{path}: time_unit {unit} is not read")
-    scale = int(match[1]) * (1e-3 if match[2] == "ps" else 1)
-
-    # The stimulus takes the Liberty transition as the 20-80% time, with 50% reference points.
-    expected = {"slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
-                "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
-                "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50, "slew_derate_from_library": 1}
-    for name, value in expected.items():
-        written = library.simple(name)
-        if written is not None and (not bench_run.NUMBER.fullmatch(written) or float(written) != value):
-            raise LibertyError(f"{path}: {name} is {written}, and the check knows only {value}")
-    for name, value, unit_name in (("nom_voltage", vdd, "V"), ("nom_temperature", temperature, "C")):
-        written = library.simple(name)
-        if written is not None and (not bench_run.NUMBER.fullmatch(written) or abs(float(written) - value) > 1e-3):
-            raise LibertyError(f"{path}: {name} is {written}, but the corner has {value} {unit_name}")
-
-    templates = {}
-    for template in library.groups("lu_table_template"):
-        if len(template.names) != 1:
-            raise LibertyError(f"{path} line {template.line}: a table template needs one name")
-        variables = []
-        for k in (1, 2, 3):
-            variable = template.simple(f"variable_{k}")
-            if variable is None:
-                break
-            variables.append(variable)
-            if f"index_{k}" in template.attributes:
-                templates[(template.names[0], k)] = template.attributes[f"index_{k}"]
-        templates[template.names[0]] = variables
-
-    cells = [cell for cell in library.groups("cell") if cell.names == [CELL]]
-    if len(cells) != 1:
-        raise LibertyError(f"{path} has {len(cells) or 'no'} cell {CELL}")
-    pins = {}
-    for pin in cells[0].groups("pin"):
-        for name in pin.names:
-            if name in pins:
-                raise LibertyError(f"{path} line {pin.line}: pin {name} is given twice")
-            pins[name] = pin
+    library = liberty_reader.read_library(path, vdd, temperature)
+    pins = liberty_reader.cell_pins(library, CELL)
+    path = library.path
+    scale = library.scale
 
     items = []
     for pin_name in [*DATA_PINS, "CLK"]:
-        if pin_name not in pins:
-            raise LibertyError(f"{path}: cell {CELL} has no pin {pin_name}")
         timing_types = ["min_pulse_width"] if pin_name == "CLK" else ["setup_rising", "hold_falling"]
         for timing_type in timing_types:
-            groups = [timing for timing in pins[pin_name].groups("timing")
-                      if timing.simple("timing_type") == timing_type]
-            if len(groups) != 1:
-                raise LibertyError(f"{path}: pin {pin_name} of {CELL} has {len(groups) or 'no'} {timing_type} group")
-            timing = groups[0]
-            related = timing.simple("related_pin") or ""
-            if related != "CLK" and not (timing_type == "min_pulse_width" and not related):
-                raise LibertyError(f"{path} line {timing.line}: {timing_type} of {pin_name} is related to "
-                                   f"'{related}', not CLK")
             wanted = ["fall_constraint"] if timing_type == "min_pulse_width" else CONSTRAINTS
             for constraint in wanted:
-                tables = timing.groups(constraint)
-                if len(tables) != 1:
-                    raise LibertyError(f"{path}: {timing_type} of pin {pin_name} has {len(tables) or 'no'} "
-                                       f"{constraint}")
+                table = liberty_reader.timing_table(library, CELL, pins, pin_name, timing_type, constraint)
                 axes = 1 if timing_type == "min_pulse_width" else 2
-                value, transitions, span = table_entry(tables[0], templates, path, axes)
-                if axes == 2 and set(transitions) != {"constrained_pin_transition", "related_pin_transition"}:
-                    raise LibertyError(f"{path} line {tables[0].line}: a constraint table must run over "
+                value, transitions, span = table_entry(library, table, axes)
+                if axes == 2 and set(transitions) != liberty_reader.TRANSITIONS:
+                    raise LibertyError(f"{path} line {table.line}: a constraint table must run over "
                                        "constrained_pin_transition and related_pin_transition")
                 if axes == 1:
                     clock = next(iter(transitions.values()))
-                    if set(transitions) - {"constrained_pin_transition", "related_pin_transition"}:
-                        raise LibertyError(f"{path} line {tables[0].line}: a pulse width table must run over "
+                    if set(transitions) - liberty_reader.TRANSITIONS:
+                        raise LibertyError(f"{path} line {table.line}: a pulse width table must run over "
                                            "the CLK transition")
-                    data = SWITCH_TRANSITION_NS / scale
+                    data = width_bench.SWITCH_TRANSITION_NS / scale
                 else:
                     data = transitions["constrained_pin_transition"]
                     clock = transitions["related_pin_transition"]
                 if data <= 0 or clock <= 0:
-                    raise LibertyError(f"{path} line {tables[0].line}: a transition of zero or less")
+                    raise LibertyError(f"{path} line {table.line}: a transition of zero or less")
                 items.append(Item(pin_name, timing_type, constraint, value * scale, data * scale, clock * scale,
                                   span))
     return items
 
 
 # Probes
-
-@dataclass
-class Probe:
-    name: str
-    lines: list
-    measures: dict
-    end: float
-    evaluate: tuple = None
-
-
-def picoseconds(value):
-    return f"{value * 1000:.4f}p"
-
 
 def source(name, node, points):
     """A PWL source from its first level at time zero through the given points."""
@@ -398,25 +161,6 @@ def data_probe(name, item, to_mismatch, lead, vdd, ports, delay=False):
     return Probe(name, lines, measures, stop)
 
 
-def width_probe(name, item, width, vdd, ports):
-    switch_full = SWITCH_TRANSITION_NS / TWENTY_EIGHTY
-    if width <= switch_full:
-        raise bench_run.BenchError(f"a CLK low width of {width:.4f} ns leaves no time for the inputs to switch "
-                                   f"({switch_full:.4f} ns)")
-    clock_full = item.clock_transition / TWENTY_EIGHTY
-    rise = SETTLE_NS + switch_full + clock_full / 2
-    points, fall, second_rise = clock_points(vdd, rise, item.clock_transition, width)
-    connections = {pin: (f"a_{name}" if pin[0] == "A" else "0") for pin in DATA_PINS}
-    connections.update({"CLK": f"clk_{name}", "MISS": f"miss_{name}", "VDD": "vdd", "VSS": "0"})
-    lines = [source(name, f"clk_{name}", points),
-             source(name, f"a_{name}", [(fall, vdd), (fall + switch_full, 0)]),
-             instance(name, connections, ports), f"cload_{name} miss_{name} 0 {LOAD_FF}f"]
-    measures = {f"{name}_first": f"when v(miss_{name})={vdd / 2:.6g} rise=1 td={picoseconds(rise)}",
-                f"{name}_peak": f"max v(miss_{name}) from={picoseconds(second_rise)} "
-                                f"to={picoseconds(second_rise + EVALUATE_NS)}"}
-    return Probe(name, lines, measures, second_rise + EVALUATE_NS, (rise, fall))
-
-
 # Runs
 
 def subcircuit_ports(text, path):
@@ -452,17 +196,11 @@ def write_deck(folder, title, probes, corner, cells):
         handle.write("\nset num_threads=1\n")
     (folder / "cells.spice").write_text(cells)
 
-    end = max(probe.end for probe in probes) + TAIL_NS
     lines = [f"* {CELL} {title} at {corner['name']}",
              f".lib {models}/models/cornerMOSlv.lib mos_{corner['process']}",
              f".temp {corner['temp']}", ".include cells.spice",
-             ".option method=gear reltol=1e-3", f"vsupply vdd 0 {corner['vdd']}"]
-    for probe in probes:
-        lines += probe.lines
-    lines.append(f".tran {MAX_STEP_PS}p {picoseconds(end)} 0 {MAX_STEP_PS}p")
-    for probe in probes:
-        lines += [f".meas tran {name} {text}" for name, text in probe.measures.items()]
-    lines.append(".end")
+             ".option method=gear reltol=1e-3", f"vsupply vdd 0 {corner['vdd']}",
+             *width_bench.deck_probes(probes)]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -492,7 +230,9 @@ def probe_name(item, side, point):
 
 
 def sides_of(item):
-    return {"setup_rising": ["make", "kill"], "hold_falling": ["hold"], "min_pulse_width": ["low"]}[item.group]
+    """The probes of one table entry. The CLK low width must hold for each one-sided switch to the match."""
+    return {"setup_rising": ["make", "kill"], "hold_falling": ["hold"],
+            "min_pulse_width": list(width_bench.SWITCHES)}[item.group]
 
 
 def check(items, corner, cells, ports, folder):
@@ -506,8 +246,9 @@ def check(items, corner, cells, ports, folder):
         for point, move in points.items():
             for side in sides_of(item):
                 name = probe_name(item, side, point)
-                if side == "low":
-                    decks["width"].append(width_probe(name, item, move(item.value), vdd, ports))
+                if item.group == "min_pulse_width":
+                    decks["width"].append(width_bench.width_probe(name, side, item.clock_transition,
+                                                                  move(item.value), vdd, ports))
                 elif side == "hold":
                     decks["hold"].append(data_probe(name, item, True, move(item.value), vdd, ports))
                 else:
@@ -515,11 +256,9 @@ def check(items, corner, cells, ports, folder):
                                                   delay=side == "make"))
 
     figures = {}
-    probes = {}
     for title, deck in decks.items():
         if not deck:
             continue
-        probes.update({probe.name: probe for probe in deck})
         try:
             figures.update(simulate(folder / title, f"{title} probes", deck, corner, cells))
         except bench_run.BenchError as error:
@@ -538,17 +277,15 @@ def check(items, corner, cells, ports, folder):
             passed = True
             for side in sides_of(item):
                 name = probe_name(item, side, point)
-                if side == "low":
-                    start, stop = probes[name].evaluate
-                    if not start < figures[f"{name}_first"] * 1e9 < stop:
-                        raise bench_run.BenchError(f"{name}: MISS does not rise in the mismatching compare before "
-                                                   "the low phase")
                 if side == "make":
                     ratio = figures[f"{name}_delay"] / figures[f"{probe_name(item, 'make', 'settled')}_delay"]
                     ok = ratio <= DELAY_LIMIT
                     result.notes[(point, side)] = f"{side} {ratio:.3f}x"
                 else:
-                    peak = figures[f"{name}_peak"] / vdd
+                    if item.group == "min_pulse_width":
+                        peak = width_bench.peak_share(figures, name, vdd)
+                    else:
+                        peak = figures[f"{name}_peak"] / vdd
                     ok = peak < MISS_LIMIT
                     result.notes[(point, side)] = f"{side} {peak:.3f} VDD"
                 passed = passed and ok
@@ -625,7 +362,7 @@ def main():
         models_only(cells, arguments.netlist)
         print(f"{CELL} at {arguments.corner}, Liberty {liberty}, netlist {arguments.netlist}")
         results = check(items, corner, cells, ports, arguments.folder)
-    except (LibertyError, bench_run.BenchError) as error:
+    except (LibertyError, bench_run.BenchError, width_bench.BenchError) as error:
         print(f"FAIL {error}")
         return 1
 

@@ -139,6 +139,32 @@ TEST_CASE("the bracket search widens past either edge and finds the same thresho
     CHECK(search_step(-1360 * ps, {0, 8 * ps}).value == Catch::Approx(-1360 * ps).margin(1e-15));
 }
 
+// CLK low width over several matches: the largest threshold wins, whichever check comes first
+TEST_CASE("every check must pass, and the search lands on the largest threshold in either order") {
+    for (bool late_first : {true, false}) {
+        StepAt early{300.5 * ps}, late{349.3 * ps};
+        charlib::EveryCheck::Check early_check{"early", std::ref(early)}, late_check{"late", std::ref(late)};
+        charlib::EveryCheck every(late_first ? std::vector<charlib::EveryCheck::Check>{late_check, early_check}
+                                             : std::vector<charlib::EveryCheck::Check>{early_check, late_check});
+        charlib::Threshold found = charlib::search_threshold(std::ref(every), {300 * ps, 20 * ps}, 2 * ps, 30, "stand-in");
+        CHECK(found.value == Catch::Approx(350 * ps).margin(1e-15));
+        CHECK(every.binding() == "late");
+        CHECK(every(348 * ps) == false);
+        CHECK(every(350 * ps) == true);
+    }
+}
+
+TEST_CASE("the checks stop at the first that fails") {
+    StepAt first{400 * ps}, second{200 * ps};
+    charlib::EveryCheck every({{"first", std::ref(first)}, {"second", std::ref(second)}});
+    CHECK_FALSE(every(300 * ps));
+    CHECK(first.runs == 1);
+    CHECK(second.runs == 0);
+    CHECK(every(400 * ps));
+    CHECK(second.runs == 1);
+    CHECK_THROWS_AS(charlib::EveryCheck({}), std::invalid_argument);
+}
+
 TEST_CASE("the first point of a table searches the full bracket around its first guess") {
     std::vector<double> axis{0.0186, 0.51636, 2.5074};
     charlib::TablePrediction table(axis, axis, 50 * ps);

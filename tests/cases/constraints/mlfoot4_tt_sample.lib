@@ -4,6 +4,8 @@
  * 0.5 ps. Each value is the shortest passing time plus 3 ps, rounded up to 1 ps. Only two entries of each
  * table were measured, the middle one (both transitions 0.51636 ns) and the first one (both 0.0186 ns).
  * Every other entry repeats the middle one, and so do the last two entries of the width table.
+ * The width entries were bisected when the check reached the match by A falling only, and are too short for
+ * the four switches it runs now. The tests that read them give CLK a value of their own with --change.
  */
 library (tarsize_tt) {
   delay_model : table_lookup;
