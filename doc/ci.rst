@@ -337,6 +337,55 @@ against 96 s at tt. We have not found out how much of that is the new sizes and 
 on the machine during final7. The tool step is lower because the clone's compiler cache held objects of this
 machine's earlier builds, which a fresh machine would not have.
 
+The run after the CLK low width
+-------------------------------
+
+The CLK low width of tsz_mlfoot4_1 is now searched over four matching compares instead of one,
+the bench mlfoot4_width re-simulates the width table at tt, ss and fs_hot inside signoff's spec
+check, and the width tests add four runs of that bench on the extracted netlist. The runs 'base
+29ab8ba' (the parent, with the locked limits file copied in) and 'width 932a280' ran one after
+the other on clean clones on this 8-core machine, each held to two cores with an empty HOME and
+shared/ beside it. Both exited 0 with every test passing (244 and 265) and ended in SIGNOFF OPEN
+on routed, liberty and spec only, with rebuilt 15 of 15 and faults 6 of 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - step (wall / CPU, s)
+     - base 29ab8ba
+     - width 932a280
+   * - packages
+     - 2 / 2
+     - 5 / 3
+   * - tool
+     - 49 / 87
+     - 104 / 103
+   * - cell views
+     - 0 / 1
+     - 1 / 1
+   * - extraction and characterisation
+     - 199 / 355
+     - 244 / 421
+   * - unit tests
+     - 279 / 552
+     - 445 / 883
+   * - signoff
+     - 493 / 956
+     - 643 / 1,220
+   * - total
+     - 1,022 / 1,954
+     - 1,442 / 2,631
+
+The change costs 677 s. tsz_mlfoot4_1 took 125, 166 and 102 s at tt, ss and fs_hot against 103,
+147 and 80 s, most of it the width searches, which ran 75, 81 and 69 simulations against 21, 35
+and 8 in the characterisation before the change. The unit tests took 331 s more. The four width
+tests on the extracted netlist ran 53 to 73 s each, and the CLK re-checks at tt, ss and fs_hot run
+eight probes where they ran two. The signoff step took 264 s more, most of it the new bench in
+the spec check (388 s of wall against 167 s). These two runs are faster than 'final8' and 'final9'
+above on the same kind of machine, so the figures compare with each other only. The ten-cell
+projection below was not made again.
+
 Projection for the ten-cell library
 -----------------------------------
 
