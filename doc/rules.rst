@@ -208,8 +208,9 @@ fight is part of the figure.
 The loop requires a recovery time of at most 0.5 ns at every loop corner, at the CLK transition
 of its evaluate-delay figure. It also runs a matching compare after a CLK low phase of exactly
 0.5 ns, reached by A falling from 1111 to 0000 with B held at 0000, and MISS must stay under
-0.1 VDD in it, because recovery alone is too short a bound (see below). The 0.5 ns is our own
-target, not a kit figure. A cell that cannot meet it goes on the list of misses with its figures,
+0.1 VDD in it, because recovery alone is too short a bound (see below). A match reached by B
+rising or B falling misses that bound at ss on the committed sizes (signoff/pending). The 0.5 ns is
+our own target, not a kit figure. A cell that cannot meet it goes on the list of misses with its figures,
 and the target is not moved to fit.
 
 The characteriser writes the fall constraint of a ``min_pulse_width`` group on CLK, as a table
