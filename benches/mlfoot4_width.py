@@ -2,17 +2,14 @@
 """Bench mlfoot4_width: the CLK low width of tsz_mlfoot4_1 in the Liberty of the corner signoff names."""
 
 import argparse
-import math
-import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import liberty_reader
-from mlfoot4_delay import NUMBER, BenchError, existing_file, read_figures, run_ngspice, signoff_setting, spiceinit
+from mlfoot4_delay import BenchError, read_figures, run_ngspice, spiceinit
+from signoff_inputs import ROOT, corner_liberty, run_settings, subcircuit_ports
 
-ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "tarsize.toml"
 CELL = "tsz_mlfoot4_1"
 PORTS = ["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3", "CLK", "MISS", "VDD", "VSS"]
@@ -111,26 +108,6 @@ def peak_share(figures, name, vdd):
 
 # Inputs
 
-def corner_liberty(config, corner):
-    """The one Liberty file of the corner's [[corner]] entry in the signoff configuration."""
-    config = existing_file(config, "configuration")
-    try:
-        entries = tomllib.loads(config.read_text()).get("corner", [])
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"configuration {config} is not TOML: {error}") from None
-    named = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == corner]
-    if not named:
-        raise BenchError(f"configuration {config} has no [[corner]] {corner}")
-    libraries = [entry["lib"] for entry in named if "lib" in entry]
-    if not libraries:
-        raise BenchError(f"corner {corner} of {config} has no Liberty (no lib)")
-    if len(libraries) != 1 or not isinstance(libraries[0], list) or len(libraries[0]) != 1 \
-            or not isinstance(libraries[0][0], str):
-        raise BenchError(f"corner {corner} of {config} does not name exactly one Liberty file: {libraries}")
-    path = Path(libraries[0][0])
-    return existing_file(path if path.is_absolute() else ROOT / path, "Liberty")
-
-
 def width_table(path, vdd, temperature):
     """[(CLK transition, width)] of the cell's CLK min_pulse_width fall_constraint, in ns."""
     try:
@@ -152,24 +129,6 @@ def width_table(path, vdd, temperature):
     return list(zip(transitions, widths))
 
 
-def subcircuit_ports(path):
-    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
-    match = re.search(rf"(?im)^\.subckt\s+{CELL}\b(.*)$", text)
-    if not match:
-        raise BenchError(f"netlist {path} holds no .subckt {CELL}")
-    ports = [word.upper() for word in match[1].split() if "=" not in word]
-    if sorted(ports) != sorted(PORTS):
-        raise BenchError(f"netlist {path}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    return ports
-
-
-def setting_number(name):
-    text = signoff_setting(name)
-    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-        raise BenchError(f"{name} = '{text}' is not a number")
-    return float(text)
-
-
 def point_name(transition):
     return f"{transition:g}".replace(".", "p")
 
@@ -177,15 +136,10 @@ def point_name(transition):
 # Run
 
 def run(config):
-    corner = signoff_setting("SIGNOFF_CORNER")
-    vdd = setting_number("SIGNOFF_VDD")
-    temperature = setting_number("SIGNOFF_TEMP")
-    folder = Path(signoff_setting("SIGNOFF_DIR")).resolve()
-    header = existing_file(signoff_setting("SIGNOFF_HEADER"), "header")
-    netlist = existing_file(signoff_setting("SIGNOFF_NETLIST"), "netlist")
+    corner, vdd, temperature, folder, header, netlist = run_settings()
     liberty = corner_liberty(config, corner)
     table = width_table(liberty, vdd, temperature)
-    ports = subcircuit_ports(netlist)
+    ports = subcircuit_ports(netlist, CELL, PORTS)
 
     probes = []
     cells = {}

@@ -42,9 +42,8 @@ the transition divided by 0.6. Delays are taken between 50% points and output tr
      - energy drawn from VDD over each edge's window, less the leakage over the window, less
        C_load VDD² on the edge where VDD charges the load
    * - pin capacitance
-     - charge into the pin over each edge, over VDD, at the three fastest transitions; the
-       attribute is the fastest, the range spans the three. On slower edges the keeper of
-       tsz_hskeep_1 pulls D along and the charge is no longer a capacitance
+     - charge into the pin over each edge, over VDD. The attribute is the fastest transition and
+       the range spans the three fastest, except on a held input (Static cells)
    * - leakage
      - DC power of every source, per state
 
@@ -62,6 +61,123 @@ Static cells
 tsz_hskeep_1 and tsz_pcdrv_4 have one input and one output. They get a combinational arc with
 both delay and transition tables, internal energy on the output, pin capacitance and one leakage
 value per input level.
+
+An input that a device of the cell also drives is held. tsz_hskeep_1's D is the only one so far.
+While D falls, its keeper stays on until the feedback inverter flips, and all that time the
+driver sinks the keeper's current on top of D's own charge. The slower the edge, the longer the
+fight: at tt the charge of a falling D over VDD is 5.4 fF at 0.0186 ns, 17.5 fF at 1.263 ns and
+28.6 fF at 2.5074 ns. A held input therefore gets a max_transition of 1.263 ns, and the top of
+its capacitance range is the most charge over every transition up to it. OpenSTA takes that top
+as the pin's load in a max-delay analysis, so a driver is timed against the keeper it meets. The
+bottom of the range stays with the three fastest edges, because on a rising D the keeper helps
+and a slow ramp gets charge back from it, which no real driver's load does. The capacitance
+attribute, which signoff's arcs check compares with its own charge over swing, is still the
+fastest edge.
+
+.. list-table:: tsz_hskeep_1, D
+   :header-rows: 1
+
+   * - corner
+     - max_transition (ns)
+     - fall_capacitance_range (fF)
+     - rise_capacitance_range (fF)
+   * - tt
+     - 1.263
+     - 5.44 to 17.53
+     - 4.31 to 4.71
+   * - ss
+     - 1.263
+     - 5.20 to 13.35
+     - 4.45 to 4.54
+   * - fs_hot
+     - 1.263
+     - 5.32 to 15.50
+     - 4.26 to 4.70
+
+tests/benches/check_held_charge.py simulates the slowest allowed falling edge again on signoff
+extract's netlist and holds the top of the range to it within 5% at each corner. The libraries
+of 0698224 allowed 2.5074 ns with a top of 10.6 fF, and the same run draws 28.6 fF there.
+
+Every run of the characteriser drives D from an ideal source, which overpowers the keeper, so
+benches/hskeep_path.py puts kit gates in front of D. A kit sg13g2_inv_1 or sg13g2_nand2_1 (B
+high) drives D at each input transition of the axis, with 1, 23.4 and 108 fF on Y, and each case
+is timed from the gate's input at 50% to Y at 50% on both edges. Two rows of
+signoff/tarsize.toml judge it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 12 20
+
+   * - row
+     - figure
+     - limit
+     - corners
+   * - hskeep_path_named
+     - inv_1 with a 1.263 ns input, 23.4 fF, Y rising: OpenSTA on the kit's Liberty and ours
+       against ngspice, in percent
+     - at least -5%
+     - tt, ss
+   * - hskeep_path_worst
+     - least slack over every case whose D edge our max_transition allows, where slack is
+       the stand-in less ngspice plus 5% of ngspice or 2 ps, whichever is larger
+     - at least 0 ps
+     - tt, ss, fs_hot
+
+The stand-in of the second row leaves the kit's own tables out. ngspice drives a plain capacitor
+of D's stated load (the top of the range for the edge) with the same kit gate, and OpenSTA times
+our stage alone from the D transition that gives. The kit's sg13g2_stdcell tables are 12 to 20%
+faster than ngspice on the kit's own netlist with straight input ramps of 0.33 ns and more into
+small loads, and no Liberty of ours should make up for that. The bench still prints the whole
+path on the kit's Liberty for every case (kit_worst_margin_pct), unjudged.
+
+.. list-table:: Runs of benches/hskeep_path.py
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - libraries and cell
+     - corner
+     - named (%)
+     - worst (ps)
+     - kit, whole path (%)
+   * - 0698224, keeper 0.30/0.13
+     - tt
+     - -27.0
+     - -478.3
+     -
+   * -
+     - ss
+     - -23.0
+     - -484.0
+     -
+   * -
+     - fs_hot
+     -
+     - -402.2
+     -
+   * - this release, keeper 0.30/0.44
+     - tt
+     - +24.6
+     - +4.6
+     - -8.5
+   * -
+     - ss
+     - +13.8
+     - +7.1
+     - -8.4
+   * -
+     - fs_hot
+     -
+     - +5.2
+     -
+
+The 0698224 runs are the bench on that commit's extracted cell and libraries, outside signoff.
+Its worst case at every corner was the NAND at 2.5074 ns into 1 fF with Y rising: 1,015 ps in
+ngspice against a stand-in of 486 ps at tt. The others are the sign-off run of this release. In
+it no case was refused, because the slowest D edge into the stated load is 0.55 ns (ss). The
+named row passes with room because the stated load is the keeper's charge at 1.263 ns, far more
+than a gate with a 1.263 ns input meets. The kit's whole-path worst is the NAND at 2.5074 ns into
+1 fF, at tt with Y falling, where our D rises and the keeper helps, and at ss with Y rising,
+where our stand-in is 1.9% slow and the kit's NAND table 12% fast.
 
 Footed match line
 -----------------

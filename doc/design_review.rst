@@ -3,8 +3,8 @@ Design review
 
 The tree holds the geometry core, the kit readers, the template, tsz_hskeep_1, tsz_pcdrv_4 and
 tsz_mlfoot4_1 with their views, the characteriser with Liberty and Verilog for those three cells,
-the sizing loop that sized tsz_mlfoot4_1 on its extracted layout, two benches of the match line,
-six fault entries, the sign-off configuration and CI. Findings that need a part not built yet
+the sizing loop that sized tsz_mlfoot4_1 on its extracted layout, benches of all three cells,
+seven fault entries, the sign-off configuration and CI. Findings that need a part not built yet
 stay open, and each row names that part.
 
 The first review's figures come from its own short ngspice runs of schematic-level match lines
@@ -666,4 +666,11 @@ figures. The runs behind the rows are the precharge studies and the loop run of 
      - wrong result
      - The width covers all four one-sided switches.
      - mlfoot4_width_b_rising, mlfoot4_width_matches
+     - closed
+   * - W6
+     - tsz_hskeep_1's D load left out its keeper's fight. A kit inv_1 with a 1.263 ns input timed
+       27% fast at tt.
+     - wrong result
+     - Keeper at L = 0.44 um, D max_transition 1.263 ns, range top covering every allowed edge.
+     - hskeep_path_named, hskeep_path_worst, hskeep_keeper_short
      - closed

@@ -117,6 +117,7 @@ int characterise(int argc, char **argv) {
                                geom::to_um(views.width) * geom::to_um(row.height), netlists / (name + ".spice")};
         fs::path precharge = sizes / (name + ".precharge.toml");
         if (fs::exists(precharge)) spec.low_phase = sim::read_low_phase(precharge);
+        spec.held = charlib::held_inputs(views.circuit);
         charlib::CellReport cell_report;
         auto record = recorded.find(name);
         const charlib::Cell *earlier = nullptr;

@@ -43,3 +43,27 @@ set_tests_properties(charlib/previous_other_corner_fails PROPERTIES
 set_tests_properties(charlib/previous_garbled_fails PROPERTIES
                      PASS_REGULAR_EXPRESSION "previous_garbled\\.lib:7: expected"
                      ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+
+# The top of tsz_hskeep_1's D fall capacitance range, simulated again at its max_transition on
+# signoff extract's netlist. The libraries of 0698224 stopped at 10.6 fF while the edge they
+# allowed, 2.5074 ns, draws 28.6 fF from the driver on today's cell.
+set(held_charge "${python}" ${benches}/check_held_charge.py --netlist ${PROJECT_SOURCE_DIR}/build/extracted/tsz_hskeep_1.spice)
+foreach(corner tt ss fs_hot)
+  add_test(NAME charlib/held_charge_${corner}
+           COMMAND ${held_charge} --liberty ${PROJECT_SOURCE_DIR}/cells/lib/tarsize_${corner}.lib --corner ${corner}
+                   --folder ${bench_runs}/held_charge_${corner})
+endforeach()
+add_test(NAME charlib/held_charge_0698224_fails
+         COMMAND ${held_charge} --liberty ${CMAKE_CURRENT_SOURCE_DIR}/cases/hskeep_path/tarsize_tt_0698224.lib
+                 --folder ${bench_runs}/held_charge_0698224)
+add_test(NAME charlib/held_charge_without_range_fails
+         COMMAND ${held_charge} --liberty ${CMAKE_CURRENT_SOURCE_DIR}/cases/charlib/held_no_range.lib
+                 --folder ${bench_runs}/held_charge_without_range)
+set_tests_properties(charlib/held_charge_tt charlib/held_charge_ss charlib/held_charge_fs_hot PROPERTIES
+                     TIMEOUT 120 PASS_REGULAR_EXPRESSION "\nPASS\n" ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+set_tests_properties(charlib/held_charge_0698224_fails PROPERTIES TIMEOUT 120
+                     PASS_REGULAR_EXPRESSION "D falling at 2\\.5074 ns: .* 10\\.59 fF at the top.*\nFAIL the two differ"
+                     ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+set_tests_properties(charlib/held_charge_without_range_fails PROPERTIES TIMEOUT 60
+                     PASS_REGULAR_EXPRESSION "FAIL .*held_no_range\\.lib: pin D of tsz_hskeep_1 lacks max_transition or fall_capacitance_range"
+                     ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")

@@ -295,6 +295,9 @@ PairMeasure edge_pair(Bench &bench, const std::string &input, const std::string 
     throw MeasureError(what + ": " + output + " did not settle within " + std::to_string(settle_tries) + " tries");
 }
 
+// capacitance ranges of inputs that no device drives
+constexpr std::size_t plain_spanned = 3;
+
 Table table(const std::string &v1, const std::vector<double> &i1, const std::string &v2, const std::vector<double> &i2) {
     Table t;
     t.variable_1 = v1;
@@ -315,21 +318,6 @@ Table energy_table(const Axes &axes) {
 Table passive_table(const Axes &axes) { return table("input_transition_time", axes.slews, "", {}); }
 Table constraint_table(const Axes &axes) {
     return table("constrained_pin_transition", axes.constraint_slews, "related_pin_transition", axes.constraint_slews);
-}
-
-// Charge over swing at the three fastest input transitions. On slower edges a keeper (tsz_hskeep_1's
-// D) has time to pull the pin along, and the charge from the driver no longer measures a capacitance.
-void capacitances(Pin &pin, const std::vector<double> &rise, const std::vector<double> &fall, double v) {
-    auto farads = [v](double q) { return q / v / pf; };
-    std::size_t fast = std::min<std::size_t>(3, std::min(rise.size(), fall.size()));
-    if (fast == 0) throw std::runtime_error(pin.name + ": no charge measured");
-    auto [rmin, rmax] = std::minmax_element(rise.begin(), rise.begin() + fast);
-    auto [fmin, fmax] = std::minmax_element(fall.begin(), fall.begin() + fast);
-    pin.rise_capacitance = farads(rise.front());
-    pin.fall_capacitance = farads(fall.front());
-    pin.rise_capacitance_range = {farads(*rmin), farads(*rmax)};
-    pin.fall_capacitance_range = {farads(*fmin), farads(*fmax)};
-    pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2;
 }
 
 // The coarsest maximum step whose delays and transitions stay within 1 ps of a 1 ps step, at
@@ -402,6 +390,36 @@ std::string CompareState::text(int bits) const {
         b_text += (b >> i & 1) ? '1' : '0';
     }
     return "A=" + a_text + " B=" + b_text;
+}
+
+std::vector<std::string> held_inputs(const circuit::Circuit &circuit) {
+    std::vector<std::string> held;
+    for (const circuit::Port &p : circuit.ports) {
+        if (p.direction != circuit::Direction::Input) continue;
+        for (const circuit::Mos &m : circuit.devices)
+            if (m.drain == p.name || m.source == p.name) {
+                held.push_back(p.name);
+                break;
+            }
+    }
+    return held;
+}
+
+void pin_capacitances(Pin &pin, const std::vector<double> &rise, const std::vector<double> &fall, double v,
+                      std::size_t low_spanned, std::size_t high_spanned) {
+    auto farads = [v](double q) { return q / v / pf; };
+    std::size_t measured = std::min(rise.size(), fall.size());
+    for (std::size_t spanned : {low_spanned, high_spanned})
+        if (spanned == 0 || measured < spanned)
+            throw std::runtime_error(pin.name + ": charge measured at " + std::to_string(measured) +
+                                     " transitions, the capacitance range spans " + std::to_string(spanned));
+    auto lowest = [](const std::vector<double> &q, std::size_t n) { return *std::min_element(q.begin(), q.begin() + n); };
+    auto highest = [](const std::vector<double> &q, std::size_t n) { return *std::max_element(q.begin(), q.begin() + n); };
+    pin.rise_capacitance = farads(rise.front());
+    pin.fall_capacitance = farads(fall.front());
+    pin.rise_capacitance_range = {farads(lowest(rise, low_spanned)), farads(highest(rise, high_spanned))};
+    pin.fall_capacitance_range = {farads(lowest(fall, low_spanned)), farads(highest(fall, high_spanned))};
+    pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2;
 }
 
 Axes axes_for(const std::string &cell) {
@@ -668,8 +686,15 @@ Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellRepor
     Pin in;
     in.name = input;
     in.direction = "input";
-    in.max_transition = axes.slews.back();
-    capacitances(in, up_charge, down_charge, v);
+    // A held input allows edges up to held_max_transition, and the top of its range is the most
+    // charge over any of them. The bottom stays with the fastest edges, because on the edge the
+    // keeper helps a slow ramp gets charge back from it (at tt the rising charge over the edges up to
+    // 1.263 ns went down to -3.1 fF), and no real driver sees a load like that.
+    bool held = std::find(spec.held.begin(), spec.held.end(), input) != spec.held.end();
+    in.max_transition = held ? axes.held_max_transition : axes.slews.back();
+    std::size_t allowed = static_cast<std::size_t>(
+        std::count_if(axes.slews.begin(), axes.slews.end(), [&](double s) { return s <= in.max_transition; }));
+    pin_capacitances(in, up_charge, down_charge, v, plain_spanned, held ? allowed : plain_spanned);
 
     Pin out;
     out.name = output;
@@ -1061,7 +1086,7 @@ Cell Footed::run() {
             up.push_back(m.up.charge);
             down.push_back(m.down.charge);
         }
-        capacitances(pin, up, down, v_);
+        pin_capacitances(pin, up, down, v_, plain_spanned, plain_spanned);
         Power power;
         power.when = "!CLK";
         power.tables = {{"rise_power", rise}, {"fall_power", fall}};
@@ -1242,7 +1267,7 @@ Cell Footed::run() {
     clk.direction = "input";
     clk.clock = true;
     clk.max_transition = axes_.slews.back();
-    capacitances(clk, up_charge, down_charge, v_);
+    pin_capacitances(clk, up_charge, down_charge, v_, plain_spanned, plain_spanned);
     Timing pulse_width;
     pulse_width.related_pin = "CLK";
     pulse_width.timing_type = "min_pulse_width";

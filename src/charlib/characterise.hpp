@@ -26,7 +26,11 @@ struct CellSpec {
     double area = 0;       // um2, the drawn boundary
     fs::path netlist;      // the extracted netlist that signoff simulates
     double low_phase = 0;  // s, CLK low phase of the single-rail state sweep (sim/standing.hpp)
+    std::vector<std::string> held{};  // inputs that a device of the cell drives, such as a keeper's drain
 };
+
+// The circuit's inputs that are also a device's drain or source.
+std::vector<std::string> held_inputs(const circuit::Circuit &circuit);
 
 // Table axes in ns and pF. The delay axes are the kit's; the load axis reaches 0.3 pF times the
 // drive strength, as in sg13g2_stdcell.
@@ -35,9 +39,19 @@ struct Axes {
     std::vector<double> loads;
     std::vector<double> constraint_slews{0.0186, 0.51636, 2.5074};
     std::vector<double> width_slews{0.0186, 0.51636, 1.263, 2.5074};
+    // A held input's keeper adds charge that grows with the edge. On tsz_hskeep_1 at tt a falling D
+    // draws 5.4 fF at 0.0186 ns, 17.5 fF at 1.263 ns and 28.6 fF at 2.5074 ns. Stating the slowest
+    // would slow every timed path into D, so a held input stops at 1.263 ns.
+    double held_max_transition = 1.263;
 };
 
 Axes axes_for(const std::string &cell);
+
+// Pin capacitances from the charge into the pin over each edge (C), by input transition of the
+// axis, fastest first. The attributes are the fastest. A range runs from the least charge of the
+// first low_spanned transitions to the most of the first high_spanned.
+void pin_capacitances(Pin &pin, const std::vector<double> &rise, const std::vector<double> &fall, double v,
+                      std::size_t low_spanned, std::size_t high_spanned);
 
 // A transient step studied once on one extracted netlist, with the lines of its study.
 struct StepRecord {

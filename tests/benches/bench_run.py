@@ -214,6 +214,35 @@ def verdict(problems, passed="PASS"):
     return 1 if problems else 0
 
 
+def spec_rows(bench, names):
+    """{row: (figure, max, min)} of the named [[spec]] rows of signoff/tarsize.toml, each on the bench."""
+    rows = {}
+    for row in tomllib.loads(CONFIG.read_text()).get("spec", []):
+        if row["name"] in names:
+            source, _, figure = row["figure"].partition(".")
+            if source != bench:
+                raise BenchError(f"row {row['name']} reads {row['figure']}, not bench {bench}")
+            rows[row["name"]] = (figure, row.get("max", math.inf), row.get("min", -math.inf))
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise BenchError(f"{CONFIG.relative_to(ROOT)} has no row {' '.join(missing)}")
+    return rows
+
+
+def judge_rows(figures, rows, rows_pass, rows_fail):
+    """Prints each row's verdict. The problems are rows that must hold and are missed, or must miss and hold."""
+    problems = []
+    for name, (figure, most, least) in rows.items():
+        value = figures[figure]
+        holds = least <= value <= most
+        print(f"row {name}: {figure} = {value:g}, {'holds' if holds else 'missed'}")
+        if holds and name in rows_fail:
+            problems.append(f"row {name} holds at {value:g}, and the case must miss it")
+        if not holds and name in rows_pass:
+            problems.append(f"row {name} is missed at {value:g}")
+    return problems
+
+
 def run_command_bench(command, netlist, corner_name, folder):
     """A command bench of signoff/tarsize.toml, with the SIGNOFF_* settings that signoff gives it made here."""
     folder = Path(folder)

@@ -2,9 +2,7 @@
 """benches/mlfoot4_width.py at one corner, run outside signoff with the SIGNOFF_* settings made here."""
 
 import argparse
-import math
 import sys
-import tomllib
 from pathlib import Path
 
 import bench_run
@@ -51,27 +49,12 @@ def run_script(netlist, config, corner, folder):
     return bench_run.run_command_bench(command, netlist, corner, folder)
 
 
-def rows_of(names):
-    """{row: (figure, max, min)} of the named [[spec]] rows of signoff/tarsize.toml on the width bench."""
-    rows = {}
-    for row in tomllib.loads(bench_run.CONFIG.read_text()).get("spec", []):
-        if row["name"] in names:
-            bench, _, figure = row["figure"].partition(".")
-            if bench != "mlfoot4_width":
-                raise bench_run.BenchError(f"row {row['name']} reads {row['figure']}, not the width bench")
-            rows[row["name"]] = (figure, row.get("max", math.inf), row.get("min", -math.inf))
-    missing = [name for name in names if name not in rows]
-    if missing:
-        raise bench_run.BenchError(f"{bench_run.CONFIG.relative_to(ROOT)} has no row {' '.join(missing)}")
-    return rows
-
-
 def check_pass(done, rows_pass, rows_fail, worst):
     if done.returncode:
         return [f"exit code {done.returncode}: {done.stderr.strip()}"]
     try:
         figures = bench_run.read_figures(done.stdout, KEPT)
-        rows = rows_of([*rows_pass, *rows_fail])
+        rows = bench_run.spec_rows("mlfoot4_width", [*rows_pass, *rows_fail])
     except bench_run.BenchError as error:
         return [str(error)]
     for cell in CELLS:
@@ -95,15 +78,7 @@ def check_pass(done, rows_pass, rows_fail, worst):
         if not peaks[worst] > max(others) + ROUNDING:
             problems.append(f"the worst cell is {largest} at {peaks[largest]:g}% of VDD, not {worst}")
 
-    for name, (figure, most, least) in rows.items():
-        value = figures[figure]
-        holds = least <= value <= most
-        print(f"row {name}: {figure} = {value:g}, {'holds' if holds else 'missed'}")
-        if holds and name in rows_fail:
-            problems.append(f"row {name} holds at {value:g}, and the case must miss it")
-        if not holds and name in rows_pass:
-            problems.append(f"row {name} is missed at {value:g}")
-    return problems
+    return problems + bench_run.judge_rows(figures, rows, rows_pass, rows_fail)
 
 
 def main():

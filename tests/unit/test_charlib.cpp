@@ -110,6 +110,64 @@ charlib::Threshold search_step(double edge, charlib::Bracket start, const std::s
 }  // namespace
 
 // The grid is whole multiples of 2 ps, so a threshold of 101.3 ps is found as 102 ps from any start.
+// charges in C for a pin at 1 V, so that 1e-15 C reads as 0.001 pF
+TEST_CASE("a capacitance range spans the transitions asked for, and its ends in either order") {
+    std::vector<double> rising{4e-15, 5e-15, 6e-15, 9e-15, 12e-15, 18e-15, 30e-15};
+    std::vector<double> falling(rising.rbegin(), rising.rend());
+    charlib::Pin pin;
+    pin.name = "D";
+    charlib::pin_capacitances(pin, rising, falling, 1.0, 3, 6);
+    CHECK(pin.rise_capacitance == Catch::Approx(0.004));
+    CHECK(pin.rise_capacitance_range.first == Catch::Approx(0.004));
+    CHECK(pin.rise_capacitance_range.second == Catch::Approx(0.018));
+    CHECK(pin.fall_capacitance == Catch::Approx(0.030));
+    CHECK(pin.fall_capacitance_range.first == Catch::Approx(0.012));
+    CHECK(pin.fall_capacitance_range.second == Catch::Approx(0.030));
+    CHECK(pin.capacitance == Catch::Approx(0.017));
+
+    charlib::pin_capacitances(pin, rising, falling, 1.0, 6, 3);
+    CHECK(pin.rise_capacitance_range.first == Catch::Approx(0.004));
+    CHECK(pin.rise_capacitance_range.second == Catch::Approx(0.006));
+    CHECK(pin.fall_capacitance_range.first == Catch::Approx(0.005));
+    CHECK(pin.fall_capacitance_range.second == Catch::Approx(0.030));
+}
+
+// a keeper that helps on slow edges takes charge back out of an ideal source
+TEST_CASE("a negative charge past the low span stays out of the range") {
+    std::vector<double> rising{4e-15, 3e-15, 2.5e-15, 1e-15, -1e-15, -3e-15};
+    charlib::Pin pin;
+    pin.name = "D";
+    charlib::pin_capacitances(pin, rising, rising, 1.0, 3, 6);
+    CHECK(pin.rise_capacitance_range.first == Catch::Approx(0.0025));
+    CHECK(pin.rise_capacitance_range.second == Catch::Approx(0.004));
+}
+
+TEST_CASE("a capacitance range past the measured transitions, or of none, stops the cell") {
+    std::vector<double> three{4e-15, 5e-15, 6e-15};
+    charlib::Pin pin;
+    pin.name = "D";
+    CHECK_THROWS_WITH(charlib::pin_capacitances(pin, three, three, 1.0, 3, 4),
+                      ContainsSubstring("D: charge measured at 3 transitions, the capacitance range spans 4"));
+    CHECK_THROWS_WITH(charlib::pin_capacitances(pin, three, three, 1.0, 4, 3), ContainsSubstring("spans 4"));
+    CHECK_THROWS_WITH(charlib::pin_capacitances(pin, three, three, 1.0, 0, 3), ContainsSubstring("spans 0"));
+    CHECK_THROWS_WITH(charlib::pin_capacitances(pin, {}, {}, 1.0, 3, 3), ContainsSubstring("measured at 0"));
+}
+
+TEST_CASE("an input is held when a device's drain or source is on it, and no other") {
+    using circuit::Direction;
+    circuit::Circuit cell;
+    cell.ports = ports({{"D", Direction::Input}, {"E", Direction::Input}, {"Y", Direction::Output},
+                        {"VDD", Direction::Power}, {"VSS", Direction::Ground}});
+    cell.devices = {{"MPO", true, "Y", "D", "VDD", "VDD"}, {"MNO", false, "Y", "E", "VSS", "VSS"}};
+    CHECK(charlib::held_inputs(cell).empty());
+
+    cell.devices.push_back({"MPK", true, "D", "fb", "VDD", "VDD"});
+    CHECK(charlib::held_inputs(cell) == std::vector<std::string>{"D"});
+
+    cell.devices.push_back({"MNK", false, "VSS", "fb", "E", "VSS"});
+    CHECK(charlib::held_inputs(cell) == std::vector<std::string>{"D", "E"});
+}
+
 TEST_CASE("the bracket search finds the threshold inside its bracket in five runs") {
     charlib::Threshold found = search_step(101.3 * ps, {100 * ps, 8 * ps});
     CHECK(found.value == Catch::Approx(102 * ps).margin(1e-15));

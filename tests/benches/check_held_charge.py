@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Second simulation of a held input's capacitance range: charge over swing of one slow edge, against the Liberty."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import bench_run
+
+sys.path.insert(0, str(bench_run.ROOT / "benches"))
+import liberty_reader
+
+CELL = "tsz_hskeep_1"
+PIN = "D"
+LOAD_FF = 1
+
+
+def deck(transition, vdd):
+    """D starts high and falls once, a straight ramp of `transition` ns (20-80%), and the charge into D is
+    integrated until 1 ns after the ramp, when the keeper has long let go."""
+    ramp = transition / 0.6
+    start = 0.2
+    return [f"vd d 0 pwl(0 {vdd} {start}n {vdd} {start + ramp:.6f}n 0)",
+            f"xcell d y vdd 0 {CELL}",
+            f"cload y 0 {LOAD_FF}f",
+            f"vsupply vdd 0 {vdd}",
+            ".option method=gear reltol=1e-4",
+            f".tran 1p {start + ramp + 1.2:.6f}n 0 1p",
+            f".meas tran charge_c integ i(vd) from={start}n to={start + ramp + 1.0:.6f}n",
+            ".meas tran charge_ff param='charge_c/vdd*1e15'"]
+
+
+def stated(liberty, vdd, temperature):
+    """(max_transition, fall_capacitance_range top in fF) of the pin."""
+    library = liberty_reader.read_library(liberty, vdd, temperature)
+    pin = liberty_reader.cell_pins(library, CELL).get(PIN)
+    if pin is None:
+        raise bench_run.BenchError(f"{liberty}: {CELL} has no pin {PIN}")
+    transition = pin.simple("max_transition")
+    span = pin.attributes.get("fall_capacitance_range")
+    if transition is None or not span:
+        raise bench_run.BenchError(f"{liberty}: pin {PIN} of {CELL} lacks max_transition or fall_capacitance_range")
+    words = [token.text for token in span[0]]
+    if len(words) != 2 or not all(liberty_reader.NUMBER.fullmatch(word) for word in words):
+        raise bench_run.BenchError(f"{liberty}: fall_capacitance_range of {PIN} does not hold two numbers")
+    top = float(words[1])
+    unit = library.group.attributes.get("capacitive_load_unit")
+    if not unit or [token.text.lower() for token in unit[0]] != ["1", "pf"]:
+        raise bench_run.BenchError(f"{liberty}: capacitive_load_unit is not (1,pf)")
+    return float(transition) * library.scale, top * 1000
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", type=Path, required=True)
+    parser.add_argument("--liberty", type=Path, required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--tolerance-pct", type=float, default=5)
+    parser.add_argument("--folder", type=Path, required=True)
+    arguments = parser.parse_args()
+    try:
+        entry = bench_run.corner(arguments.corner)
+        transition, top = stated(arguments.liberty, entry["vdd"], entry["temp"])
+        folder = arguments.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f"* held charge of {CELL} at {arguments.corner}", *bench_run.header(entry),
+                 f".include {arguments.netlist.resolve()}", *deck(transition, entry["vdd"]), ".end"]
+        (folder / "run.sp").write_text("\n".join(lines) + "\n")
+        (folder / ".spiceinit").write_text(bench_run.spiceinit())
+        text, returncode = bench_run.simulate(folder)
+        charge = bench_run.read_figures(text, ["charge_ff"], returncode)["charge_ff"]
+    except (bench_run.BenchError, liberty_reader.LibertyError, OSError) as error:
+        return bench_run.verdict([str(error)])
+
+    print(f"{PIN} falling at {transition:g} ns: {charge:.2f} fF in ngspice, {top:.2f} fF at the top of the Liberty's range")
+    problems = []
+    if abs(charge - top) > arguments.tolerance_pct / 100 * top:
+        problems.append(f"the two differ by more than {arguments.tolerance_pct:g}%")
+    return bench_run.verdict(problems)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

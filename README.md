@@ -40,7 +40,7 @@ On a fresh machine, from the top of the checkout:
 | src/cells | the row builder and one generator per cell |
 | tech/ | the row template and the script that measures it |
 | cells/ | sizes (chosen on the schematic, or written by the loop with its picks, report and precharge record) and the committed views (LEF, CDL, Liberty, Verilog) |
-| benches/ | plain ngspice benches; mlfoot4_delay runs through a script that gives it the loop's pick for its corner and the low phase of the precharge record, and the script mlfoot4_width re-simulates the CLK low width of the committed Liberty at each of its points (doc/rules.rst, Precharge recovery) |
+| benches/ | plain ngspice benches; mlfoot4_delay runs through a script that gives it the loop's pick for its corner and the low phase of the precharge record, the script mlfoot4_width re-simulates the CLK low width of the committed Liberty at each of its points (doc/rules.rst, Precharge recovery), and the script hskeep_path times kit gates into D of tsz_hskeep_1 with OpenSTA and ngspice (doc/charlib.rst, Static cells) |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, our own test inputs, deliberate test bugs |
 | doc/ | design notes and the design review table |
