@@ -95,8 +95,7 @@ fastest edge.
      - 4.26 to 4.70
 
 tests/benches/check_held_charge.py simulates the slowest allowed falling edge again on signoff
-extract's netlist and holds the top of the range to it within 5% at each corner. The libraries
-of 0698224 allowed 2.5074 ns with a top of 10.6 fF, and the same run draws 28.6 fF there.
+extract's netlist and holds the top of the range to it within 5% at each corner.
 
 Every run of the characteriser drives D from an ideal source, which overpowers the keeper, so
 benches/hskeep_path.py puts kit gates in front of D. A kit sg13g2_inv_1 or sg13g2_nand2_1 (B
@@ -125,59 +124,41 @@ signoff/tarsize.toml judge it:
 
 The stand-in of the second row leaves the kit's own tables out. ngspice drives a plain capacitor
 of D's stated load (the top of the range for the edge) with the same kit gate, and OpenSTA times
-our stage alone from the D transition that gives. The kit's sg13g2_stdcell tables are 12 to 20%
-faster than ngspice on the kit's own netlist with straight input ramps of 0.33 ns and more into
-small loads, and no Liberty of ours should make up for that. The bench still prints the whole
+our stage alone from the D transition that gives. In a probe at tt made for this bench, the kit's
+sg13g2_stdcell tables of inv_1, inv_2 and nand2_1 were 9 to 20% faster than ngspice on the kit's
+own netlist with straight input ramps of 0.33 ns and more into 4.3 to 10.6 fF, and no Liberty of
+ours should make up for that. The bench still prints the whole
 path on the kit's Liberty for every case (kit_worst_margin_pct), unjudged.
 
-.. list-table:: Runs of benches/hskeep_path.py
+.. list-table:: signoff run on 83d163a
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 16 28 28 28
 
-   * - libraries and cell
-     - corner
-     - named (%)
-     - worst (ps)
+   * - corner
+     - hskeep_path_named (%)
+     - hskeep_path_worst (ps)
      - kit, whole path (%)
-   * - 0698224, keeper 0.30/0.13
-     - tt
-     - -27.0
-     - -478.3
-     -
-   * -
-     - ss
-     - -23.0
-     - -484.0
-     -
-   * -
-     - fs_hot
-     -
-     - -402.2
-     -
-   * - this release, keeper 0.30/0.44
-     - tt
+   * - tt
      - +24.6
      - +4.6
      - -8.5
-   * -
-     - ss
+   * - ss
      - +13.8
      - +7.1
      - -8.4
-   * -
-     - fs_hot
+   * - fs_hot
      -
      - +5.2
      -
 
-The 0698224 runs are the bench on that commit's extracted cell and libraries, outside signoff.
-Its worst case at every corner was the NAND at 2.5074 ns into 1 fF with Y rising: 1,015 ps in
-ngspice against a stand-in of 486 ps at tt. The others are the sign-off run of this release. In
-it no case was refused, because the slowest D edge into the stated load is 0.55 ns (ss). The
-named row passes with room because the stated load is the keeper's charge at 1.263 ns, far more
-than a gate with a 1.263 ns input meets. The kit's whole-path worst is the NAND at 2.5074 ns into
-1 fF, at tt with Y falling, where our D rises and the keeper helps, and at ss with Y rising,
-where our stand-in is 1.9% slow and the kit's NAND table 12% fast.
+No case was refused, because the slowest D edge into the stated load is 0.55 ns (ss). The named
+row passes with room because the stated load is the keeper's charge at 1.263 ns, far more than a
+gate with a 1.263 ns input meets. The kit's whole-path worst is the NAND at 2.5074 ns into 1 fF,
+at tt with Y falling, where D rises and the keeper helps, and at ss with Y rising, where our
+stand-in is 1.9% slow and the kit's NAND table 12% fast. tests/hskeep_path.cmake runs the bench
+on a keeper at L = 0.13 um with the D load it had before it was held, and that cell misses both
+rows at tt. The fault hskeep_keeper_short puts the same keeper under today's Liberty, where
+hskeep_path_worst catches it at all three corners.
 
 Footed match line
 -----------------

@@ -386,6 +386,53 @@ the spec check (388 s of wall against 167 s). These two runs are faster than 'fi
 above on the same kind of machine, so the figures compare with each other only. The ten-cell
 projection below was not made again.
 
+The run after the held D input
+------------------------------
+
+tsz_hskeep_1's keeper is longer and its D input is held (doc/charlib.rst, Static cells). The
+bench hskeep_path runs at tt, ss and fs_hot inside signoff's spec check, the fault
+hskeep_keeper_short adds a copy whose row runs at the same three corners, and the tests add one
+run of that bench on a stand-in cell plus three one-edge charge runs. The runs 'base 0698224' and
+'held 83d163a' ran on clean clones on this 8-core machine, each held to two cores with an empty
+HOME and shared/ beside it. Both exited 0 with every test passing (265 and 292) and ended in
+SIGNOFF OPEN on routed, liberty and spec only, with rebuilt 15 of 15 and faults 6 of 6 and 7 of 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - step (wall / CPU, s)
+     - base 0698224
+     - held 83d163a
+   * - packages
+     - 2 / 2
+     - 3 / 2
+   * - tool
+     - 51 / 90
+     - 51 / 93
+   * - cell views
+     - 1 / 1
+     - 0 / 1
+   * - extraction and characterisation
+     - 239 / 412
+     - 228 / 393
+   * - unit tests
+     - 425 / 842
+     - 469 / 932
+   * - signoff
+     - 594 / 1,126
+     - 892 / 1,713
+   * - total
+     - 1,312 / 2,473
+     - 1,643 / 3,134
+
+The change costs 661 s. The characterisation did not move, because tsz_hskeep_1 takes 3 to 5 s
+a corner either way. The unit tests took 90 s more, of which the bench run on the stand-in was
+79 s of wall. Signoff took 587 s more. Its spec check took 533 s of wall against 320 s, most of
+it the three runs of hskeep_path at about 90 s of CPU each, and its faults check 358 s against
+221 s, the new fault's extraction and three bench runs. The ten-cell projection below was not
+made again.
+
 Projection for the ten-cell library
 -----------------------------------
 
