@@ -65,5 +65,5 @@ set_tests_properties(charlib/held_charge_0698224_fails PROPERTIES TIMEOUT 120
                      PASS_REGULAR_EXPRESSION "D falling at 2\\.5074 ns: .* 10\\.59 fF at the top.*\nFAIL the two differ"
                      ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
 set_tests_properties(charlib/held_charge_without_range_fails PROPERTIES TIMEOUT 60
-                     PASS_REGULAR_EXPRESSION "FAIL .*held_no_range\\.lib: pin D of tsz_hskeep_1 lacks max_transition or fall_capacitance_range"
+                     PASS_REGULAR_EXPRESSION "FAIL .*held_no_range\\.lib: pin D of tsz_hskeep_1 has no fall_capacitance_range"
                      ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")

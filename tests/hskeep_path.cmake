@@ -13,15 +13,15 @@ add_test(NAME hskeep_path/keeper_0p13_run
                  --folder ${hskeep_runs}/keeper_0p13)
 add_test(NAME hskeep_path/keeper_0p13_misses_both_rows
          COMMAND ${check_hskeep} rows --record ${hskeep_record} --rows-fail hskeep_path_named hskeep_path_worst)
-add_test(NAME hskeep_path/named_against_hand_deck
+add_test(NAME hskeep_path/named_against_deck
          COMMAND ${check_hskeep} deck --record ${hskeep_record} --deck ${hskeep_cases}/named_tt.sp
-                 --folder ${hskeep_runs}/named_hand_deck)
-add_test(NAME hskeep_path/named_against_hand_nldm
+                 --folder ${hskeep_runs}/named_deck)
+add_test(NAME hskeep_path/named_against_tables
          COMMAND ${check_hskeep} nldm --record ${hskeep_record} --liberty ${hskeep_liberty}
                  --kit-liberty sg13g2_stdcell_typ_1p20V_25C.lib)
 set_tests_properties(hskeep_path/keeper_0p13_run PROPERTIES FIXTURES_SETUP hskeep_keeper_0p13)
 set_tests_properties(
-  hskeep_path/keeper_0p13_misses_both_rows hskeep_path/named_against_hand_deck hskeep_path/named_against_hand_nldm
+  hskeep_path/keeper_0p13_misses_both_rows hskeep_path/named_against_deck hskeep_path/named_against_tables
   PROPERTIES FIXTURES_REQUIRED hskeep_keeper_0p13)
 
 # just past each limit, without ngspice
@@ -68,7 +68,7 @@ add_test(NAME hskeep_path/nokit_fails
 # the grid is one to two CPU minutes
 set_tests_properties(hskeep_path/keeper_0p13_run PROPERTIES TIMEOUT 600 ENVIRONMENT "${python_environment}")
 set_tests_properties(
-  hskeep_path/keeper_0p13_misses_both_rows hskeep_path/named_against_hand_deck hskeep_path/named_against_hand_nldm
+  hskeep_path/keeper_0p13_misses_both_rows hskeep_path/named_against_deck hskeep_path/named_against_tables
   ${hskeep_limits} hskeep_path/corner_without_liberty_fails hskeep_path/missing_liberty_fails
   hskeep_path/no_fall_range_fails hskeep_path/no_max_transition_fails hskeep_path/no_subckt_fails
   hskeep_path/missing_netlist_fails hskeep_path/no_kit_liberty_fails hskeep_path/unparsed_sta_fails

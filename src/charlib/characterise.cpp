@@ -295,8 +295,21 @@ PairMeasure edge_pair(Bench &bench, const std::string &input, const std::string 
     throw MeasureError(what + ": " + output + " did not settle within " + std::to_string(settle_tries) + " tries");
 }
 
-// capacitance ranges of inputs that no device drives
-constexpr std::size_t plain_spanned = 3;
+// An input's max_transition and capacitances from its charges by transition of the axis. A plain
+// input's range spans the three fastest edges. A held input allows edges up to held_max_transition,
+// and the top of its range is the most charge over any of them. The bottom stays with the three
+// fastest, because on the edge the keeper helps a slow ramp gets charge back from it (at tt the
+// rising charge of tsz_hskeep_1's D over the edges up to 1.263 ns went down to -3.1 fF), and no
+// real driver sees a load like that.
+void input_capacitances(Pin &pin, const CellSpec &spec, const Axes &axes, const std::vector<double> &rise,
+                        const std::vector<double> &fall, double v) {
+    constexpr std::size_t plain_spanned = 3;
+    bool held = std::find(spec.held.begin(), spec.held.end(), pin.name) != spec.held.end();
+    pin.max_transition = held ? axes.held_max_transition : axes.slews.back();
+    std::size_t allowed = static_cast<std::size_t>(
+        std::count_if(axes.slews.begin(), axes.slews.end(), [&](double s) { return s <= pin.max_transition; }));
+    pin_capacitances(pin, rise, fall, v, plain_spanned, held ? allowed : plain_spanned);
+}
 
 Table table(const std::string &v1, const std::vector<double> &i1, const std::string &v2, const std::vector<double> &i2) {
     Table t;
@@ -686,15 +699,7 @@ Cell static_cell(Bench &bench, const CellSpec &spec, const Axes &axes, CellRepor
     Pin in;
     in.name = input;
     in.direction = "input";
-    // A held input allows edges up to held_max_transition, and the top of its range is the most
-    // charge over any of them. The bottom stays with the fastest edges, because on the edge the
-    // keeper helps a slow ramp gets charge back from it (at tt the rising charge over the edges up to
-    // 1.263 ns went down to -3.1 fF), and no real driver sees a load like that.
-    bool held = std::find(spec.held.begin(), spec.held.end(), input) != spec.held.end();
-    in.max_transition = held ? axes.held_max_transition : axes.slews.back();
-    std::size_t allowed = static_cast<std::size_t>(
-        std::count_if(axes.slews.begin(), axes.slews.end(), [&](double s) { return s <= in.max_transition; }));
-    pin_capacitances(in, up_charge, down_charge, v, plain_spanned, held ? allowed : plain_spanned);
+    input_capacitances(in, spec, axes, up_charge, down_charge, v);
 
     Pin out;
     out.name = output;
@@ -1068,7 +1073,6 @@ Cell Footed::run() {
         Pin pin;
         pin.name = p.name;
         pin.direction = "input";
-        pin.max_transition = axes_.slews.back();
         Table rise = passive_table(axes_), fall = rise;
         std::vector<double> up, down;
         int bit = std::stoi(p.name.substr(1));
@@ -1086,7 +1090,7 @@ Cell Footed::run() {
             up.push_back(m.up.charge);
             down.push_back(m.down.charge);
         }
-        pin_capacitances(pin, up, down, v_, plain_spanned, plain_spanned);
+        input_capacitances(pin, spec_, axes_, up, down, v_);
         Power power;
         power.when = "!CLK";
         power.tables = {{"rise_power", rise}, {"fall_power", fall}};
@@ -1266,8 +1270,7 @@ Cell Footed::run() {
     clk.name = "CLK";
     clk.direction = "input";
     clk.clock = true;
-    clk.max_transition = axes_.slews.back();
-    pin_capacitances(clk, up_charge, down_charge, v_, plain_spanned, plain_spanned);
+    input_capacitances(clk, spec_, axes_, up_charge, down_charge, v_);
     Timing pulse_width;
     pulse_width.related_pin = "CLK";
     pulse_width.timing_type = "min_pulse_width";

@@ -6,11 +6,9 @@ import sys
 from pathlib import Path
 
 import bench_run
+import hskeep_path
 
-sys.path.insert(0, str(bench_run.ROOT / "benches"))
-import liberty_reader
-
-CELL = "tsz_hskeep_1"
+CELL = hskeep_path.CELL
 PIN = "D"
 LOAD_FF = 1
 
@@ -30,26 +28,6 @@ def deck(transition, vdd):
             ".meas tran charge_ff param='charge_c/vdd*1e15'"]
 
 
-def stated(liberty, vdd, temperature):
-    """(max_transition, fall_capacitance_range top in fF) of the pin."""
-    library = liberty_reader.read_library(liberty, vdd, temperature)
-    pin = liberty_reader.cell_pins(library, CELL).get(PIN)
-    if pin is None:
-        raise bench_run.BenchError(f"{liberty}: {CELL} has no pin {PIN}")
-    transition = pin.simple("max_transition")
-    span = pin.attributes.get("fall_capacitance_range")
-    if transition is None or not span:
-        raise bench_run.BenchError(f"{liberty}: pin {PIN} of {CELL} lacks max_transition or fall_capacitance_range")
-    words = [token.text for token in span[0]]
-    if len(words) != 2 or not all(liberty_reader.NUMBER.fullmatch(word) for word in words):
-        raise bench_run.BenchError(f"{liberty}: fall_capacitance_range of {PIN} does not hold two numbers")
-    top = float(words[1])
-    unit = library.group.attributes.get("capacitive_load_unit")
-    if not unit or [token.text.lower() for token in unit[0]] != ["1", "pf"]:
-        raise bench_run.BenchError(f"{liberty}: capacitive_load_unit is not (1,pf)")
-    return float(transition) * library.scale, top * 1000
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", type=Path, required=True)
@@ -60,7 +38,8 @@ def main():
     arguments = parser.parse_args()
     try:
         entry = bench_run.corner(arguments.corner)
-        transition, top = stated(arguments.liberty, entry["vdd"], entry["temp"])
+        pin = hskeep_path.pin_d(arguments.liberty, entry["vdd"], entry["temp"])
+        transition, top = pin.max_transition_ns, 1000 * pin.fall_pf
         folder = arguments.folder
         folder.mkdir(parents=True, exist_ok=True)
         lines = [f"* held charge of {CELL} at {arguments.corner}", *bench_run.header(entry),
@@ -69,7 +48,7 @@ def main():
         (folder / ".spiceinit").write_text(bench_run.spiceinit())
         text, returncode = bench_run.simulate(folder)
         charge = bench_run.read_figures(text, ["charge_ff"], returncode)["charge_ff"]
-    except (bench_run.BenchError, liberty_reader.LibertyError, OSError) as error:
+    except (bench_run.BenchError, hskeep_path.BenchError, OSError) as error:
         return bench_run.verdict([str(error)])
 
     print(f"{PIN} falling at {transition:g} ns: {charge:.2f} fF in ngspice, {top:.2f} fF at the top of the Liberty's range")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""benches/hskeep_path.py outside signoff: its runs, its limits, and its named case done again by hand."""
+"""benches/hskeep_path.py outside signoff: its runs, its limits, and its named case from a separate deck and the tables."""
 
 import argparse
 import csv
@@ -20,7 +20,7 @@ KEPT = ["worst_slack_ps", "worst_ngspice_ps", "worst_stand_in_ps", "allowed_case
 NAMED_KEPT = ["named_ngspice_ps", "named_sta_ps", "named_margin_pct"]
 CASES = 2 * 7 * 3 * 2
 
-# the bench prints four decimals, and the hand checks must land within 1%
+# the bench prints four decimals, and the two second looks must land within 1%
 ROUNDING = 1e-3
 AGREEMENT = 0.01
 
@@ -136,7 +136,7 @@ def rows(arguments):
     return judge(read_record(arguments.record), arguments.rows_pass, arguments.rows_fail)
 
 
-# The named case by hand
+# The named case, from a separate deck and from the tables
 
 def against_deck(arguments):
     bench_ps = read_record(arguments.record)["named_ngspice_ps"]
@@ -151,11 +151,11 @@ def against_deck(arguments):
                                      done.returncode)
     vdd = bench_run.corner(arguments.corner)["vdd"]
     if abs(figures["y_end"] - vdd) > 0.02 * vdd:
-        return [f"Y ends at {figures['y_end']:g} V in the hand deck, not at VDD"]
+        return [f"Y ends at {figures['y_end']:g} V in the separate deck, not at VDD"]
     deck_ps = 1e12 * figures["delay"]
-    print(f"named case: the hand deck gives {deck_ps:.4f} ps, the bench {bench_ps:.4f} ps")
+    print(f"named case: the separate deck gives {deck_ps:.4f} ps, the bench {bench_ps:.4f} ps")
     if abs(bench_ps - deck_ps) > AGREEMENT * deck_ps:
-        return [f"the bench's {bench_ps:.4f} ps is more than 1% from the hand deck's {deck_ps:.4f} ps"]
+        return [f"the bench's {bench_ps:.4f} ps is more than 1% from the separate deck's {deck_ps:.4f} ps"]
     return []
 
 
@@ -192,12 +192,12 @@ def against_nldm(arguments):
     driver = bilinear(kit, "sg13g2_inv_1", "A", "cell_fall", transition, load_d)
     slew = bilinear(kit, "sg13g2_inv_1", "A", "fall_transition", transition, load_d)
     stage = bilinear(ours, path_bench.CELL, "D", "cell_rise", slew, load_y)
-    hand_ps = 1000 * (driver + stage)
-    print(f"named case by hand: inv_1 falls in {1000 * driver:.4f} ps into {load_d:g} pF with a {slew:.5f} ns slew, "
-          f"and our cell rises in {1000 * stage:.4f} ps, {hand_ps:.4f} ps in all; the bench's OpenSTA gives "
+    table_ps = 1000 * (driver + stage)
+    print(f"named case from the tables: inv_1 falls in {1000 * driver:.4f} ps into {load_d:g} pF with a {slew:.5f} ns slew, "
+          f"and our cell rises in {1000 * stage:.4f} ps, {table_ps:.4f} ps in all; the bench's OpenSTA gives "
           f"{bench_ps:.4f} ps")
-    if abs(bench_ps - hand_ps) > AGREEMENT * hand_ps:
-        return [f"the bench's {bench_ps:.4f} ps is more than 1% from the hand sum's {hand_ps:.4f} ps"]
+    if abs(bench_ps - table_ps) > AGREEMENT * table_ps:
+        return [f"the bench's {bench_ps:.4f} ps is more than 1% from the table sum's {table_ps:.4f} ps"]
     return []
 
 
@@ -300,13 +300,13 @@ def main():
     judged.add_argument("--rows-pass", nargs="*", default=[])
     judged.add_argument("--rows-fail", nargs="*", default=[])
 
-    deck = commands.add_parser("deck", help="a hand deck of the named case against a recorded run")
+    deck = commands.add_parser("deck", help="a separate deck of the named case against a recorded run")
     deck.add_argument("--record", required=True, type=Path)
     deck.add_argument("--deck", required=True, type=Path)
     deck.add_argument("--corner", default="tt")
     deck.add_argument("--folder", required=True, type=Path)
 
-    nldm = commands.add_parser("nldm", help="the named case's NLDM sum by hand against a recorded run")
+    nldm = commands.add_parser("nldm", help="the named case's NLDM sum from the tables against a recorded run")
     nldm.add_argument("--record", required=True, type=Path)
     nldm.add_argument("--liberty", required=True, type=Path, help="our Liberty of the recorded run")
     nldm.add_argument("--kit-liberty", required=True, help="the kit's Liberty file of the corner, by name")

@@ -1,4 +1,4 @@
-* the named case at tt by hand: kit inv_1 into the 0698224 keeper, 1.263 ns input, 23.4 fF on Y
+* the named case at tt, written apart from the bench: kit inv_1 into the 0698224 keeper, 1.263 ns input, 23.4 fF on Y
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
