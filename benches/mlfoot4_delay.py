@@ -104,11 +104,12 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
 
 
-def run_ngspice(folder):
-    """ngspice in batch on folder/run.sp with the folder's .spiceinit, logged to run.log: the log and exit code."""
+def run_ngspice(folder, deck="run.sp"):
+    """ngspice in batch on the deck (folder/run.sp unless named) with the folder's .spiceinit, logged to
+    folder/run.log: the log and exit code."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
                               stdout=log, stderr=subprocess.STDOUT)
     return (folder / "run.log").read_text(errors="replace"), done.returncode
 

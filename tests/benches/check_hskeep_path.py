@@ -4,14 +4,13 @@
 import argparse
 import csv
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import bench_run
 import hskeep_path as path_bench
 import liberty_reader
-from mlfoot4_delay import spiceinit
+from mlfoot4_delay import run_ngspice, spiceinit
 
 ROOT = bench_run.ROOT
 SCRIPT = ROOT / "benches" / "hskeep_path.py"
@@ -143,12 +142,8 @@ def against_deck(arguments):
     folder = arguments.folder
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(arguments.deck.resolve())], cwd=folder, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT)
-    figures = bench_run.read_figures((folder / "run.log").read_text(errors="replace"), ["delay", "y_end"],
-                                     done.returncode)
+    text, returncode = run_ngspice(folder, arguments.deck.resolve())
+    figures = bench_run.read_figures(text, ["delay", "y_end"], returncode)
     vdd = bench_run.corner(arguments.corner)["vdd"]
     if abs(figures["y_end"] - vdd) > 0.02 * vdd:
         return [f"Y ends at {figures['y_end']:g} V in the separate deck, not at VDD"]

@@ -109,7 +109,6 @@ charlib::Threshold search_step(double edge, charlib::Bracket start, const std::s
 
 }  // namespace
 
-// The grid is whole multiples of 2 ps, so a threshold of 101.3 ps is found as 102 ps from any start.
 // charges in C for a pin at 1 V, so that 1e-15 C reads as 0.001 pF
 TEST_CASE("a capacitance range spans the transitions asked for, and its ends in either order") {
     std::vector<double> rising{4e-15, 5e-15, 6e-15, 9e-15, 12e-15, 18e-15, 30e-15};
@@ -168,6 +167,7 @@ TEST_CASE("an input is held when a device's drain or source is on it, and no oth
     CHECK(charlib::held_inputs(cell) == std::vector<std::string>{"D", "E"});
 }
 
+// The grid is whole multiples of 2 ps, so a threshold of 101.3 ps is found as 102 ps from any start.
 TEST_CASE("the bracket search finds the threshold inside its bracket in five runs") {
     charlib::Threshold found = search_step(101.3 * ps, {100 * ps, 8 * ps});
     CHECK(found.value == Catch::Approx(102 * ps).margin(1e-15));
