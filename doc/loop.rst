@@ -44,12 +44,15 @@ corners that signoff/tarsize.toml defines, so the rows and the picks always cove
      - A = 1111, B = 0000 held, CLK falling 50% to PN at 0.95 VDD
      - at most 0.5 ns
    * - quiet match after a mismatch
-     - an all-mismatch compare, CLK low for 0.5 ns (50% to 50%), the inputs switching to a match
-       as CLK falls (0.0186 ns transition), then the highest MISS in the matching compare
+     - an all-mismatch compare, CLK low for 0.5 ns (50% to 50%), A switching from 1111 to 0000
+       as CLK falls (0.0186 ns transition), B held at 0000, then the highest MISS in the matching
+       compare
      - under 10% of VDD
    * - area
      - drawn boundary, with the sum of W times L beside it
      - reported
+
+A match reached by B rising to 1111 fails this target at ss on the committed sizes.
 
 The evaluate stimulus is the one of benches/mlfoot4_delay.sp, which signoff runs on its own
 extraction, so the two agree to a hundredth of a picosecond on the same layout. Its times are
@@ -323,14 +326,14 @@ moves from 212.4 to 215.0 ps on the new stimulus and the energy from 59.8 to 58.
 The narrower precharge costs more than the objective sees. A 0.24 um finger is narrower than a
 contact, so its columns stand back behind contact pads (doc/layout.rst), and the cell grew from
 45 to 46 sites. The recovery at ss went from 347 to 441 ps against the 500 ps bound, and the quiet
-match at ss from 3.3% to 8.6% of VDD against 10%. The loop weighs no area, and both of these
-figures are pass or fail to it.
+match at ss, A falling, from 3.3% to 8.6% of VDD against 10%. The loop weighs no area, and both of
+these figures are pass or fail to it.
 
 The keeper points gave the same picture in both runs. At K = 0.99 the cell evaluates at every
 corner, 8% worse. At K = 1.99 it takes 387 ps at tt and does not evaluate at sf_cold, where
 MISS stands at 0.1% of VDD after 1 ns of evaluate. The search was bounded by the quiet match at
-ss, which the wider output PMOS failed once the precharge was narrow (10.6% of VDD), and by the
-common margin at fs_hot, which the next keeper step failed (35.7%).
+ss, A falling, which the wider output PMOS failed once the precharge was narrow (10.6% of VDD),
+and by the common margin at fs_hot, which the next keeper step failed (35.7%).
 
 The precharge study on the pick chose 5.0 ns, because ss missed the rule at 4.9 ns by 0.0014 ps,
 so ``make rescore`` scored the pick again at 5.0 ns and wrote the figures and picks that are
@@ -350,7 +353,7 @@ margins are the A side and the B side.
      - energy, VDD + CLK (fJ)
      - common / single A / single B
      - recovery (ps)
-     - quiet match
+     - quiet match (A falling)
      - delay at keeper -2% / +2% (ps)
    * - tt
      - 215.0

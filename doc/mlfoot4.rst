@@ -91,8 +91,8 @@ those runs.
    * - MPC
      - 0.48/0.13, 2
      - the bottom of the loop's range; 1.1% better in delay times energy than 0.64 um, for a site
-       of width, 441 ps of recovery at ss and MISS at 8.6% of VDD in a match after a 0.5 ns CLK
-       low at ss
+       of width, 441 ps of recovery at ss and MISS at 8.6% of VDD in a match reached by A falling
+       after a 0.5 ns CLK low at ss; a match reached by B rising fails the 10% target at ss
    * - MPI, MNI
      - 0.30/0.20 and 0.52/0.20, 1
      - complements that trip low (0.376 VDD at fs_hot), see Noise below; not moved by the loop
@@ -100,7 +100,7 @@ those runs.
      - 1.92/0.13, 3 and 0.30/0.13, 1
      - high-skew output stage; each 0.12 um step down per finger gained 0.6% to 1.5% in the first
        run and the last one 0.12%, which ends the range; with the narrow precharge, 2.28 um lets
-       MISS reach 10.6% of VDD at ss in a match after a 0.5 ns CLK low
+       MISS reach 10.6% of VDD at ss in a match reached by A falling after a 0.5 ns CLK low
    * - MPF, MNF
      - 0.60/0.13 and 0.30/0.13, 1
      - feedback inverter; not moved by the loop
@@ -117,7 +117,9 @@ trip point, however, A and A_N are both half on and all eight branches leak at o
 complements at L = 0.13 um that window sat from 0.436 to about 0.47 V at fs_hot, and the common
 margin there was 36.2% on the extracted cell. At L = 0.20 um for both devices of the
 complement pair the trip point drops to 0.376 VDD, where the NMOS barely conducts, and the window
-is gone. The noise bench steps by 0.0125 VDD for this reason (doc/rules.rst, Noise margin).
+is gone at tt, ss and fs_hot. With ff devices at 125 C it returns, and the common margin fails the
+40% floor there, as do both single sides at 1.2 V. The noise bench steps by 0.0125 VDD because of
+this window (doc/rules.rst, Noise margin).
 
 Layout
 ------

@@ -145,6 +145,9 @@ nochange group does not help, because OpenSTA 3.1.0 builds no check from it. Ope
 clock-gating check has the right form, but OpenSTA infers it only where a combinational arc runs
 from the data pin to an output that reaches a clock pin, and MISS drives data.
 
+Nor does the Verilog model. After a change to a match while CLK is high it drops MISS, where the
+cell keeps MISS high until CLK falls, and no specify check flags the change.
+
 The block therefore carries a phase check. For every data pin of a single-rail instance, and for
 the data input of every kit and2 that gates a footless rail, the command
 ``report_checks -rise_from [get_clocks clk] -to PIN``, with the block's clock as clk, must find
