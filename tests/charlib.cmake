@@ -67,3 +67,8 @@ set_tests_properties(charlib/held_charge_0698224_fails PROPERTIES TIMEOUT 120
 set_tests_properties(charlib/held_charge_without_range_fails PROPERTIES TIMEOUT 60
                      PASS_REGULAR_EXPRESSION "FAIL .*held_no_range\\.lib: pin D of tsz_hskeep_1 has no fall_capacitance_range"
                      ENVIRONMENT "PDK_ROOT=$ENV{PDK_ROOT}")
+
+# just past the 5% limit and just inside it, with the charge above the top and below it
+add_test(NAME charlib/held_charge_limit COMMAND "${python}" ${benches}/check_held_charge.py --limit)
+set_tests_properties(charlib/held_charge_limit PROPERTIES TIMEOUT 60 PASS_REGULAR_EXPRESSION "\nPASS\n"
+                     ENVIRONMENT "${python_environment}")

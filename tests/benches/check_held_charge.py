@@ -28,14 +28,40 @@ def deck(transition, vdd):
             ".meas tran charge_ff param='charge_c/vdd*1e15'"]
 
 
+def apart(charge, top, tolerance_pct):
+    """Whether the simulated charge and the top of the range differ by more than tolerance_pct of the top."""
+    return abs(charge - top) > tolerance_pct / 100 * top
+
+
+def limit_cases(tolerance_pct):
+    """Charges just past and just inside the limit, above the top and below it, without ngspice."""
+    problems = []
+    top = 10.0
+    share = tolerance_pct / 100
+    cases = [(top * (1 + share) + 0.01, True), (top * (1 - share) - 0.01, True),
+             (top * (1 + share) - 0.01, False), (top * (1 - share) + 0.01, False)]
+    for charge, expected in cases:
+        found = apart(charge, top, tolerance_pct)
+        print(f"{charge:.3f} fF against a top of {top:g} fF: {'apart' if found else 'within'}")
+        if found != expected:
+            problems.append(f"{charge:.3f} fF against {top:g} fF is judged {'apart' if found else 'within'}")
+    return problems
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", type=Path, required=True)
-    parser.add_argument("--liberty", type=Path, required=True)
+    parser.add_argument("--netlist", type=Path)
+    parser.add_argument("--liberty", type=Path)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--tolerance-pct", type=float, default=5)
-    parser.add_argument("--folder", type=Path, required=True)
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--limit", action="store_true", help="judge charges just past the limit, without ngspice")
     arguments = parser.parse_args()
+    if arguments.limit:
+        return bench_run.verdict(limit_cases(arguments.tolerance_pct))
+    missing = [name for name in ("netlist", "liberty", "folder") if getattr(arguments, name) is None]
+    if missing:
+        parser.error(f"give {' '.join('--' + name for name in missing)}")
     try:
         entry = bench_run.corner(arguments.corner)
         pin = hskeep_path.pin_d(arguments.liberty, entry["vdd"], entry["temp"])
@@ -53,7 +79,7 @@ def main():
 
     print(f"{PIN} falling at {transition:g} ns: {charge:.2f} fF in ngspice, {top:.2f} fF at the top of the Liberty's range")
     problems = []
-    if abs(charge - top) > arguments.tolerance_pct / 100 * top:
+    if apart(charge, top, arguments.tolerance_pct):
         problems.append(f"the two differ by more than {arguments.tolerance_pct:g}%")
     return bench_run.verdict(problems)
 
