@@ -20,10 +20,13 @@ CONFIG = ROOT / "signoff" / "tarsize.toml"
 CELL = "tsz_hskeep_1"
 PORTS = ["D", "Y", "VDD", "VSS"]
 
-# kit drivers of D; the NAND's B is held high and A driven
+# Kit drivers of D, each driven on A with its other inputs high. A of the NAND4 is the top of a
+# four-high stack, the weakest pull-down here.
 DRIVERS = {"inv": ("sg13g2_inv_1", ["Y", "A", "VDD", "VSS"]),
-           "nand": ("sg13g2_nand2_1", ["Y", "A", "B", "VDD", "VSS"])}
-DRIVER_WORDS = {"inv": "the kit inverter", "nand": "the kit NAND"}
+           "nand": ("sg13g2_nand2_1", ["Y", "A", "B", "VDD", "VSS"]),
+           "nand4": ("sg13g2_nand4_1", ["Y", "A", "B", "C", "D", "VDD", "VSS"])}
+DRIVER_WORDS = {"inv": "the kit inverter", "nand": "the kit NAND", "nand4": "the kit four-input NAND"}
+HELD_HIGH = ["B", "C", "D"]
 TRANSITIONS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS_PF = [0.001, 0.0234, 0.108]
 ORDINALS = ["first", "second", "third", "fourth", "fifth", "sixth", "seventh"]
@@ -51,7 +54,7 @@ NAMED_FLOOR_PS = 40
 
 # Cases
 
-# One edge through one instance. Both drivers invert, so with Y rising the input rises and D falls.
+# One edge through one instance. Every driver inverts, so with Y rising the input rises and D falls.
 @dataclass
 class Case:
     driver: str
@@ -236,7 +239,8 @@ def deck_lines(cases, pin, ports, vdd):
 
     def driver(instance, output, case):
         cell, pins = DRIVERS[case.driver]
-        nodes = {"Y": output, "A": f"in_s{case.point}", "B": "vdd", "VDD": "vdd", "VSS": "0"}
+        nodes = {"Y": output, "A": f"in_s{case.point}", "VDD": "vdd", "VSS": "0",
+                 **dict.fromkeys(HELD_HIGH, "vdd")}
         return f"xdrv_{instance} {' '.join(nodes[name] for name in pins)} {cell}"
 
     def settles(name, node, first, last):
@@ -394,7 +398,7 @@ def kit_paths_sta(folder, kit, liberty, cases):
     verilog = [f"module hskeep_paths ({', '.join(ports)});"]
     for path, case in paths.items():
         cell, pins = DRIVERS[case.driver]
-        tied = ", .B(1'b1)" if "B" in pins else ""
+        tied = "".join(f", .{pin}(1'b1)" for pin in HELD_HIGH if pin in pins)
         verilog += [f"  input in_{path};", f"  output y_{path};", f"  wire d_{path};",
                     f"  {cell} driver_{path} (.A(in_{path}){tied}, .Y(d_{path}));",
                     f"  {CELL} stage_{path} (.D(d_{path}), .Y(y_{path}));"]

@@ -674,3 +674,9 @@ figures. The runs behind the rows are the precharge studies and the loop run of 
      - Keeper at L = 0.44 um, D max_transition 1.263 ns, range top covering every allowed edge.
      - hskeep_path_named, hskeep_path_worst, hskeep_keeper_short
      - closed
+   * - W7
+     - A kit nand4_1 driven on A at 2.5074 ns timed 6.0% fast into D at ss.
+     - wrong result
+     - Keeper at L = 0.70 um, seven sites.
+     - hskeep_path_worst with nand4_1, hskeep_path/keeper_0p44_ss_misses_worst
+     - closed

@@ -88,7 +88,7 @@ Cells
      - sites
    * - tsz_hskeep_1
      - keeper (PMOS only) | feedback inverter | break | output inverter
-     - 6
+     - 7
    * - tsz_pcdrv_4
      - first stage on an even number of fingers | second stage sharing the last source column
      - 10

@@ -4,6 +4,7 @@ set(hskeep_liberty ${hskeep_cases}/tarsize_tt_0698224.lib)
 set(hskeep_standin ${hskeep_cases}/keeper_0p13_standin.spice)
 set(hskeep_runs ${bench_runs}/hskeep_path)
 set(hskeep_record ${hskeep_runs}/keeper_0p13/bench.out)
+set(hskeep_0p44_record ${hskeep_runs}/keeper_0p44_ss/bench.out)
 set(check_hskeep "${python}" ${benches}/check_hskeep_path.py)
 
 # The cell and Liberty of commit 0698224 run once through the whole grid, and the tests after it
@@ -23,6 +24,17 @@ set_tests_properties(hskeep_path/keeper_0p13_run PROPERTIES FIXTURES_SETUP hskee
 set_tests_properties(
   hskeep_path/keeper_0p13_misses_both_rows hskeep_path/named_against_deck hskeep_path/named_against_tables
   PROPERTIES FIXTURES_REQUIRED hskeep_keeper_0p13)
+
+# The keeper at L = 0.44 um of commit fa95937 at ss, where the kit's four-input NAND with its
+# slowest input met more fight than D's stated load covered.
+add_test(NAME hskeep_path/keeper_0p44_ss_run
+         COMMAND ${check_hskeep} run --netlist ${hskeep_cases}/keeper_0p44_standin.spice
+                 --liberty ${hskeep_cases}/tarsize_ss_fa95937.lib --corner ss --folder ${hskeep_runs}/keeper_0p44_ss)
+add_test(NAME hskeep_path/keeper_0p44_ss_misses_worst
+         COMMAND ${check_hskeep} rows --record ${hskeep_0p44_record} --rows-pass hskeep_path_named
+                 --rows-fail hskeep_path_worst)
+set_tests_properties(hskeep_path/keeper_0p44_ss_run PROPERTIES FIXTURES_SETUP hskeep_keeper_0p44)
+set_tests_properties(hskeep_path/keeper_0p44_ss_misses_worst PROPERTIES FIXTURES_REQUIRED hskeep_keeper_0p44)
 
 # just past each limit, without ngspice
 foreach(limit named named_floor slack allowance worst_order)
@@ -65,10 +77,12 @@ add_test(NAME hskeep_path/nokit_fails
                  --fails "kit Liberty .*/nokit/libs\\.ref/.*/sg13g2_stdcell_typ_1p20V_25C\\.lib does not exist"
                  --folder ${hskeep_runs}/nokit)
 
-# the grid is one to two CPU minutes
-set_tests_properties(hskeep_path/keeper_0p13_run PROPERTIES TIMEOUT 600 ENVIRONMENT "${python_environment}")
+# the grid is three to four CPU minutes
+set_tests_properties(hskeep_path/keeper_0p13_run hskeep_path/keeper_0p44_ss_run
+                     PROPERTIES TIMEOUT 600 ENVIRONMENT "${python_environment}")
 set_tests_properties(
   hskeep_path/keeper_0p13_misses_both_rows hskeep_path/named_against_deck hskeep_path/named_against_tables
+  hskeep_path/keeper_0p44_ss_misses_worst
   ${hskeep_limits} hskeep_path/corner_without_liberty_fails hskeep_path/missing_liberty_fails
   hskeep_path/no_fall_range_fails hskeep_path/no_max_transition_fails hskeep_path/no_subckt_fails
   hskeep_path/missing_netlist_fails hskeep_path/no_kit_liberty_fails hskeep_path/unparsed_sta_fails

@@ -7,6 +7,6 @@ module tsz_hskeep_1 (D, Y);
   assign Y = ~D;
 
   specify
-    (D => Y) = (0.1130, 0.1473);  // tarsize_tt: combinational cell_rise (0.0966, 0.0234), combinational cell_fall (0.0966, 0.0234)
+    (D => Y) = (0.1130, 0.1472);  // tarsize_tt: combinational cell_rise (0.0966, 0.0234), combinational cell_fall (0.0966, 0.0234)
   endspecify
 endmodule

@@ -299,7 +299,7 @@ PairMeasure edge_pair(Bench &bench, const std::string &input, const std::string 
 // input's range spans the three fastest edges. A held input allows edges up to held_max_transition,
 // and the top of its range is the most charge over any of them. The bottom stays with the three
 // fastest, because on the edge the keeper helps a slow ramp gets charge back from it (at tt the
-// rising charge of tsz_hskeep_1's D over the edges up to 1.263 ns went down to -3.1 fF), and no
+// rising charge of tsz_hskeep_1's D falls from 5.1 fF at 0.0186 ns to 0.2 fF at 1.263 ns), and no
 // real driver sees a load like that.
 void input_capacitances(Pin &pin, const CellSpec &spec, const Axes &axes, const std::vector<double> &rise,
                         const std::vector<double> &fall, double v) {

@@ -40,7 +40,7 @@ struct Axes {
     std::vector<double> constraint_slews{0.0186, 0.51636, 2.5074};
     std::vector<double> width_slews{0.0186, 0.51636, 1.263, 2.5074};
     // A held input's keeper adds charge that grows with the edge. On tsz_hskeep_1 at tt a falling D
-    // draws 5.4 fF at 0.0186 ns, 17.5 fF at 1.263 ns and 28.6 fF at 2.5074 ns. Stating the slowest
+    // draws 5.6 fF at 0.0186 ns, 13.9 fF at 1.263 ns and 21.5 fF at 2.5074 ns. Stating the slowest
     // would slow every timed path into D, so a held input stops at 1.263 ns.
     double held_max_transition = 1.263;
 };

@@ -17,7 +17,7 @@ SCRIPT = ROOT / "benches" / "hskeep_path.py"
 KIT_LIBRARIES = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
 KEPT = ["worst_slack_ps", "worst_ngspice_ps", "worst_stand_in_ps", "allowed_cases", "refused_cases"]
 NAMED_KEPT = ["named_ngspice_ps", "named_sta_ps", "named_margin_pct"]
-CASES = 2 * 7 * 3 * 2
+CASES = 3 * 7 * 3 * 2
 
 # the bench prints four decimals, and the two second looks must land within 1%
 ROUNDING = 1e-3
