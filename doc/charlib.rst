@@ -65,10 +65,10 @@ value per input level.
 An input that a device of the cell also drives is held. tsz_hskeep_1's D is the only one so far.
 While D falls, its keeper stays on until the feedback inverter flips, and all that time the
 driver sinks the keeper's current on top of D's own charge. The slower the edge, the longer the
-fight: at tt the charge of a falling D over VDD is 5.4 fF at 0.0186 ns, 17.5 fF at 1.263 ns and
-28.6 fF at 2.5074 ns. A held input therefore gets a max_transition of 1.263 ns, and the top of
-its capacitance range is the most charge over every transition up to it. OpenSTA takes that top
-as the pin's load in a max-delay analysis, so a driver is timed against the keeper it meets. The
+fight: at tt an ideal ramp on a falling D draws 5.6 fF times VDD at 0.0186 ns, 13.9 fF at
+1.263 ns and 21.5 fF at 2.5074 ns. A held input therefore gets a max_transition of 1.263 ns, and
+the top of its capacitance range is the most charge that an ideal ramp draws over every
+transition up to it. OpenSTA takes that top as the pin's load in a max-delay analysis. The
 bottom of the range stays with the three fastest edges, because on a rising D the keeper helps
 and a slow ramp gets charge back from it, which no real driver's load does. The capacitance
 attribute, which signoff's arcs check compares with its own charge over swing, is still the
@@ -83,25 +83,38 @@ fastest edge.
      - rise_capacitance_range (fF)
    * - tt
      - 1.263
-     - 5.44 to 17.53
-     - 4.31 to 4.71
+     - 5.64 to 13.95
+     - 4.85 to 5.05
    * - ss
      - 1.263
-     - 5.20 to 13.35
-     - 4.45 to 4.54
+     - 5.38 to 10.96
+     - 4.82 to 4.87
    * - fs_hot
      - 1.263
-     - 5.32 to 15.50
-     - 4.26 to 4.70
+     - 5.53 to 12.35
+     - 4.82 to 5.05
 
 tests/benches/check_held_charge.py simulates the slowest allowed falling edge again on signoff
 extract's netlist and holds the top of the range to it within 5% at each corner.
 
+The top of the range is not a bound on the fight every driver meets. A gate whose own input is
+slow turns on slowly, and while its current is barely above the keeper's, D hardly moves and the
+keeper goes on supplying charge. Such a gate meets more fight than an ideal ramp of the same D
+transition, and the stated load holds for it only while the keeper is weak. The keeper is
+therefore 0.30 um wide and 0.70 um long, which takes the cell to seven sites. Its hardest case in
+the bench below is a kit sg13g2_nand4_1 driven on A, the top of its four-high stack, at the
+kit's slowest input transition (2.5074 ns) with 1 fF on Y. That case has 42.6, 45.7 and 44.5 ps of
+slack at tt, ss and fs_hot in the signoff run below. Our Liberty has no sf corner, where the
+keeper is strongest against an NMOS pull-down, but the length was chosen to hold there too. A
+probe on the extracted netlist with the keeper's length edited, the ideal-ramp charge at 1.263 ns
+as the load and our stage driven by an ideal ramp of the D transition that gives, put the case at
++8 ps at 1.08 V and -40 C and +16 ps at 125 C, against -1 ps at -40 C with the keeper at 0.66 um.
+
 Every run of the characteriser drives D from an ideal source, which overpowers the keeper, so
-benches/hskeep_path.py puts kit gates in front of D. A kit sg13g2_inv_1 or sg13g2_nand2_1 (B
-high) drives D at each input transition of the axis, with 1, 23.4 and 108 fF on Y, and each case
-is timed from the gate's input at 50% to Y at 50% on both edges. Two rows of
-signoff/tarsize.toml judge it:
+benches/hskeep_path.py puts kit gates in front of D. A kit sg13g2_inv_1, sg13g2_nand2_1 or
+sg13g2_nand4_1 drives D from its input A, with its other inputs high, at each input transition of
+the axis, with 1, 23.4 and 108 fF on Y, and each case is timed from the gate's input at 50% to Y
+at 50% on both edges. Two rows of signoff/tarsize.toml judge it:
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +143,7 @@ own netlist with straight input ramps of 0.33 ns and more into 4.3 to 10.6 fF, a
 ours should make up for that. The bench still prints the whole
 path on the kit's Liberty for every case (kit_worst_margin_pct), unjudged.
 
-.. list-table:: signoff run on 83d163a
+.. list-table:: signoff run on a1f2939
    :header-rows: 1
    :widths: 16 28 28 28
 
@@ -139,25 +152,27 @@ path on the kit's Liberty for every case (kit_worst_margin_pct), unjudged.
      - hskeep_path_worst (ps)
      - kit, whole path (%)
    * - tt
-     - +24.6
-     - +4.6
-     - -8.5
+     - +17.0
+     - +3.3
+     - -6.6
    * - ss
-     - +13.8
-     - +7.1
-     - -8.4
+     - +9.4
+     - +5.4
+     - -9.2
    * - fs_hot
      -
-     - +5.2
+     - +4.0
      -
 
-No case was refused, because the slowest D edge into the stated load is 0.55 ns (ss). The named
-row passes with room because the stated load is the keeper's charge at 1.263 ns, far more than a
-gate with a 1.263 ns input meets. The kit's whole-path worst is the NAND at 2.5074 ns into 1 fF,
-at tt with Y falling, where D rises and the keeper helps, and at ss with Y rising, where our
-stand-in is 1.9% slow and the kit's NAND table 12% fast. tests/hskeep_path.cmake runs the bench
-on a keeper at L = 0.13 um with the D load it had before it was held, and that cell misses both
-rows at tt. The fault hskeep_keeper_short puts the same keeper under today's Liberty, where
+No case was refused, because the slowest D edge into the stated load is 0.65 ns (ss). The named
+row passes with room because the stated load is the keeper's charge at 1.263 ns, more than a
+gate with a 1.263 ns input meets. The least slack at every corner is the NAND4 with the fastest
+input and 23.4 fF, Y falling, where D rises and the keeper helps. The kit's whole-path worst is
+the NAND4 at 2.5074 ns into 1 fF with Y rising, at tt and ss. tests/hskeep_path.cmake runs the
+bench on a keeper at L = 0.13 um with the D load it had before it was held, and that cell misses
+both rows at tt. It also runs the keeper at L = 0.44 um under its ss Liberty of commit fa95937,
+and that cell passes the named row and misses hskeep_path_worst on the slow NAND4 case. The
+fault hskeep_keeper_short puts a keeper at L = 0.13 um under today's Liberty, where
 hskeep_path_worst catches it at all three corners.
 
 Footed match line

@@ -433,6 +433,54 @@ it the three runs of hskeep_path at about 90 s of CPU each, and its faults check
 221 s, the new fault's extraction and three bench runs. The ten-cell projection below was not
 made again.
 
+The run after the NAND4 driver
+------------------------------
+
+The bench hskeep_path drives D from a third kit gate, sg13g2_nand4_1, so its grid grows from 84
+to 126 cases, and the tests add one more run of it, the keeper at L = 0.44 um at ss. The run
+'nand4 a1f2939' is a clean clone of main at a1f2939 on this 8-core machine, held to two cores with
+an empty HOME and shared/ beside it. It exited 0 with 295 of 295 tests passing and ended in
+SIGNOFF OPEN on routed, liberty and spec only, with rebuilt 15 of 15 and faults 7 of 7. The run
+before it, 'base fa95937', is the clean-clone run of fa95937 made the same way on the machine of
+the session before. Only its CPU per step and its total wall were kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - step (wall / CPU, s)
+     - base fa95937 (CPU)
+     - nand4 a1f2939
+   * - packages
+     - 2
+     - 3 / 3
+   * - tool
+     - 86
+     - 50 / 90
+   * - cell views
+     - 1
+     - 1 / 0
+   * - extraction and characterisation
+     - 387
+     - 251 / 437
+   * - unit tests
+     - 909
+     - 652 / 1,297
+   * - signoff
+     - 1,609
+     - 1,380 / 2,360
+   * - total
+     - 2,994 (1,559 of wall)
+     - 2,337 / 4,187
+
+The change costs 1,193 s. Extraction and characterisation took 50 s more on another machine,
+while tsz_hskeep_1 took 3 to 5 s a corner as before. The unit tests took 388 s more, of which
+195 s of wall is the run on the L = 0.13 um stand-in (79 s in 'held 83d163a') and 202 s the new run at
+ss. Signoff took 751 s more. Each run of hskeep_path is now about 200 s of CPU against about
+90 s (196 to 218 s in runs outside signoff at the three corners), and signoff makes six of them,
+three in its spec check (722 s of wall) and three in the fault hskeep_keeper_short, whose faults
+check took 658 s of wall. The ten-cell projection below was not made again.
+
 Projection for the ten-cell library
 -----------------------------------
 
