@@ -32,7 +32,7 @@ add_test(NAME hskeep_path/keeper_0p44_ss_run
                  --liberty ${hskeep_cases}/tarsize_ss_fa95937.lib --corner ss --folder ${hskeep_runs}/keeper_0p44_ss)
 add_test(NAME hskeep_path/keeper_0p44_ss_misses_worst
          COMMAND ${check_hskeep} rows --record ${hskeep_0p44_record} --rows-pass hskeep_path_named
-                 --rows-fail hskeep_path_worst)
+                 --rows-fail hskeep_path_worst --worst nand4_s6_c0_rise)
 set_tests_properties(hskeep_path/keeper_0p44_ss_run PROPERTIES FIXTURES_SETUP hskeep_keeper_0p44)
 set_tests_properties(hskeep_path/keeper_0p44_ss_misses_worst PROPERTIES FIXTURES_REQUIRED hskeep_keeper_0p44)
 

@@ -62,6 +62,12 @@ def kit_config(kit, folder):
     return config
 
 
+def named_case(name):
+    """The case of a cases.csv name such as nand4_s6_c0_rise."""
+    driver, point, load, edge = name.split("_")
+    return path_bench.Case(driver, int(point[1:]), int(load[1:]), edge == "rise")
+
+
 def consistent(stdout, table):
     """Problems with a run's figures against one another and against its cases.csv."""
     figures = bench_run.read_figures(stdout, KEPT)
@@ -91,8 +97,7 @@ def consistent(stdout, table):
     if abs(float(least["slack_ps"]) - figures["worst_slack_ps"]) > ROUNDING:
         problems.append(f"worst_slack_ps {figures['worst_slack_ps']:g} is not the least slack of {table.name}, "
                         f"{least['case']} at {least['slack_ps']} ps")
-    driver, point, load, edge = least["case"].split("_")
-    worst = path_bench.Case(driver, int(point[1:]), int(load[1:]), edge == "rise")
+    worst = named_case(least["case"])
     if f"worst: {worst.words()}" not in stdout.splitlines():
         problems.append(f"the bench does not print 'worst: {worst.words()}'")
     refused = sum(line.startswith("refused: ") for line in stdout.splitlines())
@@ -132,7 +137,12 @@ def run(arguments):
 
 
 def rows(arguments):
-    return judge(read_record(arguments.record), arguments.rows_pass, arguments.rows_fail)
+    problems = judge(read_record(arguments.record), arguments.rows_pass, arguments.rows_fail)
+    if arguments.worst:
+        line = f"worst: {named_case(arguments.worst).words()}"
+        if line not in arguments.record.read_text().splitlines():
+            problems.append(f"the record's worst case is not {arguments.worst} ('{line}')")
+    return problems
 
 
 # The named case, from a separate deck and from the tables
@@ -294,6 +304,7 @@ def main():
     judged.add_argument("--record", required=True, type=Path)
     judged.add_argument("--rows-pass", nargs="*", default=[])
     judged.add_argument("--rows-fail", nargs="*", default=[])
+    judged.add_argument("--worst", metavar="CASE", help="the case the record names as worst, as cases.csv names it")
 
     deck = commands.add_parser("deck", help="a separate deck of the named case against a recorded run")
     deck.add_argument("--record", required=True, type=Path)
